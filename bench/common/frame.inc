@@ -1,0 +1,60 @@
+* ----------------------------------------------------------------------------
+* frame.inc   conversion fixture: supplies, plates, sequencer, front end
+* ----------------------------------------------------------------------------
+* A bench includes this and defines the field source vfield (node field, in
+* tesla), spin_dir and test_en sources, its .tran and its measures. Results
+* are read where valid falls, while the integrator holds them.
+
+.include ../../spice/hall_afe.spice
+.include sequencer.inc
+
+.param vdd      = 3.3
+.param vdd_core = 1.2
+.param dr       = 17.56
+.param ripple   = 0
+.param t_ripple = 0
+.param start    = 1
+.param t_ramp   = 10u
+.param t_rstn   = 0.2u
+
+* supplies through 1 ohm, ramping from start x final in t_ramp
+vsup   vdd_src  0        pwl(0 {start * vdd} {t_ramp} {vdd})
+vrip   vdd_rip  vdd_src  dc 0 sin(0 {ripple} 100k {t_ripple} 0 0)
+rsup   vdd_rip  vdd      1
+vcore  core_src 0        pwl(0 {start * vdd_core} {t_ramp} {vdd_core})
+rcore  core_src vdd_core 1
+
+* reference, 4 uA drawn out of iref, rising with the supply
+iref   iref 0 pwl(0 {start * 4u} {t_ramp} 4u)
+rref   iref 0 50meg
+
+* clock 1 MHz through 100 ohm, power-on reset
+vclk   clk_src 0 pulse(0 {vdd_core} 0.5u 5n 5n 495n 1u)
+rclk   clk_src clk 100
+vrstn  rstn_src 0 pwl(0 0 {t_rstn} 0 {t_rstn + 5n} {vdd_core})
+rrstn  rstn_src rst_n 100
+
+* sequencer and its stdcell drivers
+xseq   vdd_core 0 clk rst_n spin_dir test_en ph1 ph2 ph3 ph4 hold rst chop
++      test_sel test_pol valid seq_drive
+
+* twin plates, full-scale offset resistor on side 2-3 of each
+.model plate hall_plate dr={dr}
+npa    ta1 ta2 ta3 ta4 field plate
+npb    tb1 tb2 tb3 tb4 field plate
+
+* plate terminal ammeters
+vma1   pa1 ta1 0
+vma2   pa2 ta2 0
+vma3   pa3 ta3 0
+vma4   pa4 ta4 0
+vmb1   pb1 tb1 0
+vmb2   pb2 tb2 0
+vmb3   pb3 tb3 0
+vmb4   pb4 tb4 0
+
+* front end, 1 pF on each output
+xdut   vdd 0 vdd_core iref pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 outp outn
++      rst hold ph1 ph2 ph3 ph4 chop test_sel test_pol hall_afe
+cloadp outp 0 1p
+cloadn outn 0 1p

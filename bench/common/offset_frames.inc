@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* offset_frames.inc   zero-field frames in both spin directions
+* ----------------------------------------------------------------------------
+* Frame 1 at 0 mT and frame 2 at +10 mT spin forward, frame 3 at 0 mT spins
+* in reverse, since edge charge that follows the spin direction changes sign
+* with it. Each offset is referred to the slope of frames 1 and 2.
+
+.include cells.inc
+.include frame.inc
+
+.param t0    = 0.5u
+.param frame = 68u
+
+vfield field    0 pwl(0 0 {t0 + frame + 2u} 0 {t0 + frame + 2.1u} 10m
++                     {t0 + 2 * frame + 2u} 10m {t0 + 2 * frame + 2.1u} 0)
+vdir   spin_dir 0 pwl(0 0 {t0 + 2 * frame - 10u} 0 {t0 + 2 * frame - 9.99u} {vdd_core})
+vtest  test_en  0 dc 0
+
+.options method=gear reltol=1e-4
+.tran 20n {t0 + 3 * frame + 1u}
+.save v(outp) v(outn) v(valid)
+
+.control
+set num_threads=1
+run
+meas tran v_zero find v(outp,outn) when v(valid)=0.6 fall=2
+meas tran v_full find v(outp,outn) when v(valid)=0.6 fall=3
+meas tran v_rev  find v(outp,outn) when v(valid)=0.6 fall=4
+let slope_mv_mt   = 1000 * (v_full - v_zero) / 10
+let offset_fwd_ut = 1e6 * v_zero / slope_mv_mt
+let offset_rev_ut = 1e6 * v_rev / slope_mv_mt
+print slope_mv_mt offset_fwd_ut offset_rev_ut
+.endc

@@ -1,0 +1,43 @@
+* ripple.sp   conversion shift under 50 mV of 100 kHz supply ripple
+*-----------------------------------------------------------------------------
+* Two clean frames at +10 and -10 mT give the slope, then three frames at
+* +10 mT see the ripple, which starts with frame 3, so their ripple phases
+* at frame start are 0, 288 and 216 degrees. A post script fits a sine
+* through the three shifts and reports the worst over every phase.
+
+.include common/cells.inc
+.include common/frame.inc
+
+.param t0       = 0.5u
+.param frame    = 68u
+.param ripple   = 50m
+.param t_ripple = {t0 + 2 * frame}
+
+vfield field    0 pwl(0 10m {t0 + frame + 2u} 10m {t0 + frame + 2.1u} -10m
++                     {t0 + 2 * frame + 2u} -10m {t0 + 2 * frame + 2.1u} 10m)
+vdir   spin_dir 0 dc 0
+vtest  test_en  0 dc 0
+
+.options method=gear reltol=1e-4
+.tran 20n {t0 + 5 * frame + 1u}
+.save v(outp) v(outn) v(valid)
+
+.control
+set num_threads=1
+run
+meas tran v_pos  find v(outp,outn) when v(valid)=0.6 fall=2
+meas tran v_neg  find v(outp,outn) when v(valid)=0.6 fall=3
+meas tran v_rip1 find v(outp,outn) when v(valid)=0.6 fall=4
+meas tran v_rip2 find v(outp,outn) when v(valid)=0.6 fall=5
+meas tran v_rip3 find v(outp,outn) when v(valid)=0.6 fall=6
+let slope_mv_mt = 1000 * (v_pos - v_neg) / 20
+let shift1_ut = 1e6 * (v_rip1 - v_pos) / slope_mv_mt
+let shift2_ut = 1e6 * (v_rip2 - v_pos) / slope_mv_mt
+let shift3_ut = 1e6 * (v_rip3 - v_pos) / slope_mv_mt
+let ripple_phase1_deg = 0
+let ripple_phase2_deg = 288
+let ripple_phase3_deg = 216
+print slope_mv_mt shift1_ut shift2_ut shift3_ut
+print ripple_phase1_deg ripple_phase2_deg ripple_phase3_deg
+.endc
+.end

@@ -1,0 +1,101 @@
+=====================================
+Hall Front End: Design Review Record
+=====================================
+
+1. Findings of the Plan Review
+==============================
+
+The plan was reviewed before any circuit was designed, by reviewers who had
+only the specification, the limits and the plan. The table below keeps each
+finding with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The integrator input is no virtual ground: with a 5 MHz GBW the
+       effective capacitance is C_INT + G_D/omega_u = 8.4 + 18.6 pF, the slope
+       about 2.6 mV/mT, and the loop plateau 0.45 never reaches unity.
+     - serious
+     - Plateau omega_u C_INT / G_D of at least 3 (C_INT near 6.5 pF, GBW at
+       least 43 MHz), slope budgeted with the velocity term, omega_u in the
+       model.
+     - slope, slope_typical, pm_diff, the loop bench's figure plateau
+   * - Test mode without plates sees another integrator (+220 % at 5 MHz),
+       and the idle mirror rides to a rail and dumps up to 21.6 fC.
+     - serious
+     - Plates stay biased and spinning in test mode, the mirror adds its
+       current in alternating sign, the result is half the difference of two
+       test frames, and the idle mirror is steered to vcm.
+     - test_mode; run at ff_3v6_85c reading the mirror node between frames
+   * - Sense switches carry 18 uA each, so 1 ohm of mismatch gives 5 to
+       10 mT of offset that neither spinning nor chopping removes.
+     - serious
+     - A link switch joins each pair of terminals that always share a role
+       (A1-B2, A2-B1, A3-B4, A4-B3) and carries the 18 uA; junction switches
+       carry only the Hall current.
+     - offset_mismatch; run with one link switch made 10 % wider
+   * - The chopper spur has a nonzero mean (0.135 V per mV of Vos), leaked
+       by finite gain as 0.73 mT per mV at 100 dB.
+     - serious
+     - Chopper order A B B A (4, 8, ..., 8, 4 cycles), equal time in each
+       state.
+     - offset, offset_mismatch; run with 3 mV forced on one input device
+   * - A plain reset leaves the input offset of the last chopper state in the
+       result, 125 uT per mV.
+     - serious
+     - Reset with offset storage in chopper state A, the first and last
+       state of integration.
+     - offset_mismatch; the loop bench's figure pm_reset_deg
+   * - Spin-edge injection of 0.2 fC per edge adds coherently to 12.8 fC over
+       64 edges, against a 5 fC share.
+     - serious
+     - 0.08 fC net per edge, A and B terminal capacitance matched, bias
+       symmetric about the sense common mode.
+     - offset_clean (dR = 0), under a stretch row of the project's own
+   * - A vcm filter below 1 kHz needs about 1 ms against the 50 us start-up
+       limit.
+     - serious
+     - vcm_gen settles within 5 us.
+     - startup
+   * - A hold phase with the plates disconnected changed both loops.
+     - minor
+     - The frame is 68 cycles and valid marks the end of the window.
+     - slope, offset
+   * - Break-before-make bias switches left the source and sink open at every
+       spin edge.
+     - minor
+     - Bias and link switches make before break, junction switches break
+       before make.
+     - waveform check of the source and sink drains at spin edges
+   * - Two separate shifters for chop and its complement differ by up to a
+       nanosecond at 1.08 V.
+     - minor
+     - The complement is formed on the vdd side, state times match within
+       50 ps.
+     - offset, offset_mismatch
+   * - Reset release, a spin edge and a chopper edge coincided at cycle 4.
+     - minor
+     - Reset opens first, and no chopper edge falls on a window edge.
+     - offset
+   * - A free-running chopper changed parity between frames.
+     - minor
+     - The chopper state follows the frame count.
+     - offset
+   * - The noise estimate used the wrong conductance.
+     - minor
+     - The plates alone give 0.36 mT rms per conversion.
+     - noise
+   * - The CPU budget added up to 21 to 29 minutes before builds and faults.
+     - minor
+     - CI aims at 30 minutes and each bench's CPU time is listed in the
+       README.
+     - README, CI log
+   * - The plate's own spin spur leaks through A0 as about 11 uT at 90 dB.
+     - minor
+     - A line of its own in the offset budget.
+     - offset
