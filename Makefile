@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
-PDK      ?= ihp-sg13g2
+PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 SHELL    := /bin/bash
 
@@ -25,6 +25,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; rm -f $@; exit 1; }
 
 # Plate model
 model: $(BUILD)/hall_plate.osdi

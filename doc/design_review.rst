@@ -99,3 +99,56 @@ finding with its fix and the test or run that covers it.
      - minor
      - A line of its own in the offset budget.
      - offset
+
+2. Cases of the Second Plan Review
+==================================
+
+A second reading of the plan and the specification found five cases, none
+of them simulated at the time. Each is kept below with the way the design
+answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The result was taken from a ramping output on the clock edge that
+       also starts the reset. With 3 mV of Vos the last state A interval
+       ramps at about 25 uT per ns, so 8 ns of sampler delay costs 200 uT.
+     - serious
+     - Cycle 0 is a hold: every junction switch opens at the end of cycle 67
+       through a path matched to the reset release, valid falls in the middle
+       of cycle 0, and the reset runs in cycles 1 to 3. Benches read the
+       outputs where valid falls.
+     - slope, offset, ripple, testmode (all read at the fall of valid)
+   * - With dR on side 1-2 or 3-4 the offsets of the two plates cancel at the
+       junctions, so the offset rows would test balanced plates.
+     - serious
+     - dR sits on side 2-3 of both plates. Full scale is the Hall current of
+       10 mT in the summed INP/INN current of a single spin phase
+       (10.8 nA at dR = 17.56 ohm).
+     - the plate test deck (tests/plate), which checks that the two plates'
+       offsets add to full scale in spin phase 1
+   * - Offset was simulated in one spin direction only, although spin-edge
+       charge changes sign with the direction.
+     - serious
+     - The offset benches add a zero-field frame with spin_dir reversed and
+       report the offset of larger magnitude, with its sign.
+     - offset, offset_mismatch, offset_clean, and the tests of
+       tools/offset_worst.tcl
+   * - Three ripple frames sample the ripple phase at 0, 288 and 216 degrees
+       and can read 19 % below the worst shift.
+     - moderate
+     - A sine is fitted through the three shifts and its worst value over
+       every phase, offset plus amplitude, is shift_ut.
+     - ripple, and the tests of tools/ripple_fit.tcl
+   * - Gain and phase margins could be signed off on the schematic, although
+       the specification binds them on extracted transistors.
+     - serious
+     - The drawn core gets a configuration of kind analog that runs amp_ac
+       and loop on its extracted netlist at every corner. The core is not
+       drawn yet, so this stands in signoff/pending.
+     - not built yet (signoff/pending, drawn_core)

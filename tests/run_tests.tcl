@@ -63,6 +63,9 @@ check "offset: negative kept, forward" {[offset_worst -250 100] == -250}
 check "offset: negative kept, reverse" {[offset_worst 100 -250] == -250}
 
 # post scripts on logs
+foreach name {offset_good offset_garbled offset_missing ripple_good ripple_missing} {
+    check "case $name.log is present" {[file readable [file join $here cases $name.log]]}
+}
 lassign [run_tool offset_worst.tcl [file join $here cases offset_good.log]] code output
 check "offset script: good log" {$code == 0 && [string match "offset_ut = 300" [string trim $output]]}
 lassign [run_tool offset_worst.tcl [file join $here cases offset_garbled.log]] code output
@@ -71,6 +74,8 @@ lassign [run_tool offset_worst.tcl [file join $here cases offset_missing.log]] c
 check "offset script: missing figure fails" {$code != 0}
 lassign [run_tool offset_worst.tcl [file join $here cases no_such.log]] code output
 check "offset script: missing log fails" {$code != 0}
+lassign [run_tool ripple_fit.tcl [file join $here cases ripple_good.log]] code output
+check "ripple script: good log" {$code == 0 && [regexp {shift_ut = ([-0-9.e+]+)} $output -> value] && [near $value 110 1e-4]}
 lassign [run_tool ripple_fit.tcl [file join $here cases ripple_missing.log]] code output
 check "ripple script: missing shift fails" {$code != 0}
 

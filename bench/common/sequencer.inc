@@ -1,0 +1,40 @@
+* ----------------------------------------------------------------------------
+* sequencer.inc   hall_seq in Icarus, driven onto stdcell buffers
+* ----------------------------------------------------------------------------
+
+.subckt seq_drive vdd_core vss clk rst_n spin_dir test_en ph1 ph2 ph3 ph4
++ hold rst chop test_sel test_pol valid
+
+* inputs at half the core supply
+ain    [%vd(clk vss) %vd(rst_n vss) %vd(spin_dir vss) %vd(test_en vss)]
++      [d_clk d_rst_n d_spin_dir d_test_en] seq_in
+
+* sequencer, ports in declaration order
+aseq   [d_clk d_rst_n d_spin_dir d_test_en]
++      [d_ph1 d_ph2 d_ph3 d_ph4 d_hold d_rst d_chop d_test_sel d_test_pol d_valid]
++      seq_logic
+
+* outputs with 2 ns edges into the buffers
+aout   [d_ph1 d_ph2 d_ph3 d_ph4 d_hold d_rst d_chop d_test_sel d_test_pol d_valid]
++      [a_ph1 a_ph2 a_ph3 a_ph4 a_hold a_rst a_chop a_test_sel a_test_pol a_valid]
++      seq_out
+
+* output drivers
+xbph1  ph1      a_ph1      vdd_core vss sg13g2_buf_2
+xbph2  ph2      a_ph2      vdd_core vss sg13g2_buf_2
+xbph3  ph3      a_ph3      vdd_core vss sg13g2_buf_2
+xbph4  ph4      a_ph4      vdd_core vss sg13g2_buf_2
+xbhold hold     a_hold     vdd_core vss sg13g2_buf_2
+xbrst  rst      a_rst      vdd_core vss sg13g2_buf_2
+xbchop chop     a_chop     vdd_core vss sg13g2_buf_2
+xbtsel test_sel a_test_sel vdd_core vss sg13g2_buf_2
+xbtpol test_pol a_test_pol vdd_core vss sg13g2_buf_2
+xbval  valid    a_valid    vdd_core vss sg13g2_buf_2
+
+.ends seq_drive
+
+* The sign-off tool puts the project root in place of $ROOT. A standalone
+* run needs a copy of this file with the path written out.
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/hall_seq.vvp"]
+.model seq_in    adc_bridge in_low={vdd_core / 2} in_high={vdd_core / 2}
+.model seq_out   dac_bridge out_low=0 out_high={vdd_core} t_rise=2n t_fall=2n

@@ -1,0 +1,127 @@
+// ----------------------------------------------------------------------------
+// hall_seq.sv   phase sequencer of the Hall front end
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ns
+
+module hall_seq (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic spin_dir,
+    input  logic test_en,
+    output logic ph1,
+    output logic ph2,
+    output logic ph3,
+    output logic ph4,
+    output logic hold,
+    output logic rst,
+    output logic chop,
+    output logic test_sel,
+    output logic test_pol,
+    output logic valid
+);
+
+    localparam int unsigned FRAME_CYCLES = 68;
+    localparam int unsigned RESET_FIRST  = 1;
+    localparam int unsigned RESET_LAST   = 3;
+    localparam int unsigned WINDOW_FIRST = 4;
+    localparam int unsigned POLARITY_SET = 2;
+
+    // Reset synchronizer
+    logic [1:0] reset_sync;
+    logic       reset_released;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_released = reset_sync[1];
+
+    // Cycle count
+    logic [6:0] cycle;
+    logic [6:0] cycle_next;
+    logic       frame_start;
+
+    assign cycle_next  = (cycle == 7'(FRAME_CYCLES - 1)) ? 7'd0 : cycle + 7'd1;
+    assign frame_start = (cycle_next == 7'd0);
+
+    // Held in the last cycle during reset, so the first frame starts at cycle 0.
+    always_ff @(posedge clk or negedge reset_released)
+        if (!reset_released) cycle <= 7'(FRAME_CYCLES - 1);
+        else                 cycle <= cycle_next;
+
+    // Frame settings
+    logic direction;
+    logic test_frame;
+    logic test_previous;
+    logic result_ready;
+
+    always_ff @(posedge clk or negedge reset_released)
+        if (!reset_released) begin
+            direction     <= 1'b0;
+            test_frame    <= 1'b0;
+            test_previous <= 1'b0;
+            result_ready  <= 1'b0;
+        end else if (frame_start) begin
+            direction     <= spin_dir;
+            test_frame    <= test_en;
+            test_previous <= test_frame;
+            result_ready  <= 1'b1;
+        end
+
+    // Window, reset and chopper
+    logic valid_start;
+
+    always_ff @(posedge clk or negedge reset_released)
+        if (!reset_released) begin
+            hold        <= 1'b0;
+            rst         <= 1'b1;
+            chop        <= 1'b0;
+            test_sel    <= 1'b0;
+            valid_start <= 1'b0;
+        end else begin
+            hold        <= frame_start;
+            rst         <= (cycle_next >= 7'(RESET_FIRST)) && (cycle_next <= 7'(RESET_LAST));
+            chop        <= cycle_next[3];
+            test_sel    <= test_frame && (cycle_next >= 7'(WINDOW_FIRST));
+            valid_start <= frame_start && result_ready;
+        end
+
+    // Test polarity changes inside the reset, away from every other edge.
+    always_ff @(posedge clk or negedge reset_released)
+        if (!reset_released)
+            test_pol <= 1'b0;
+        else if (cycle_next == 7'(POLARITY_SET))
+            test_pol <= test_frame && test_previous && !test_pol;
+
+    // Spin phase, one cycle ahead
+    logic [3:0] phase_next;
+
+    always_ff @(posedge clk or negedge reset_released)
+        if (!reset_released) phase_next <= 4'b0001;
+        else case (cycle_next[1:0])
+            2'd0:    phase_next <= 4'b0001;
+            2'd1:    phase_next <= direction ? 4'b1000 : 4'b0010;
+            2'd2:    phase_next <= 4'b0100;
+            default: phase_next <= direction ? 4'b0010 : 4'b1000;
+        endcase
+
+    // Falling-edge outputs
+    logic [3:0] phase;
+    logic       valid_end;
+
+    always_ff @(negedge clk or negedge reset_released)
+        if (!reset_released) begin
+            phase     <= 4'b0001;
+            valid_end <= 1'b0;
+        end else begin
+            phase     <= phase_next;
+            valid_end <= valid_start;
+        end
+
+    assign {ph4, ph3, ph2, ph1} = phase;
+
+    // The two flops never change on the same edge, so the gate cannot glitch.
+    assign valid = valid_start && !valid_end;
+
+endmodule
