@@ -1,59 +1,77 @@
 * noise.sp   input-referred noise per conversion, an estimate from .noise
 *-----------------------------------------------------------------------------
-* ngspice has no periodic noise analysis, so the front end is held in spin
-* phase 1, chopper state A, integrating, and its noise is integrated from
-* 10 Hz to 1/(2T), T = 64 us. Unchopped flicker noise makes it pessimistic.
-* A bench inductor across each C_INT closes the loop for the operating
-* point only; at 10 Hz it is far above C_INT's impedance.
+* ngspice has no periodic noise analysis, so the integrator is held in spin
+* phase 1, chopper state A, integrating, with the switch gates driven from
+* the bench as in the loop bench, and its noise is read from .noise. A bench
+* inductor across each C_INT closes the loop for the operating point only.
 
 .include common/cells.inc
-.include ../spice/hall_afe.spice
+.include ../spice/spin_matrix.spice
+.include ../spice/amp.spice
 
-.param vdd      = 3.3
-.param vdd_core = 1.2
+.param vdd = 3.3
 
-* supplies and reference
-vsup   vdd_src  0        dc {vdd}
-rsup   vdd_src  vdd      1
-vcore  core_src 0        dc {vdd_core}
-rcore  core_src vdd_core 1
-iref   iref 0 dc 4u
+* supply and reference
+vsup   vdd_src 0 {vdd}
+rsup   vdd_src vdd 1
+iref   iref 0 4u
 rref   iref 0 50meg
 
-* static controls through 1 kohm: phase 1, state A, integrating
-vhigh  high 0 dc {vdd_core}
-rph1   high ph1 1k
-rph2   0 ph2 1k
-rph3   0 ph3 1k
-rph4   0 ph4 1k
-rhold  0 hold 1k
-rrst   0 rst 1k
-rchop  0 chop 1k
-rtsel  0 test_sel 1k
-rtpol  0 test_pol 1k
+* static controls through 1 kohm: spin phase 1, chopper state A, integrating
+vhi    hi 0 {vdd}
+vlo    lo 0 0
+rhi    hi high 1k
+rlo    lo low 1k
 
-* twin plates, balanced, no field
+* plates in spin phase 1, balanced, no field
 .model plate hall_plate dr=0
 npa    pa1 pa2 pa3 pa4 0 plate
 npb    pb1 pb2 pb3 pb4 0 plate
+xspin  vdd 0 pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn
++      high low high low low high low high low high low high high low high low
++      high low low high low high low high spin_matrix
 
-xdut   vdd 0 vdd_core iref pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 outp outn
-+      rst hold ph1 ph2 ph3 ph4 chop test_sel test_pol hall_afe
-cloadp outp 0 1p
-cloadn outn 0 1p
+* bias, references, test mirror off
+xbias  vdd 0 iref src snk inp inn vcm iamp tbias plate_bias
+xvcm   vdd 0 vcm vcm_gen
+xtest  vdd 0 tbias inp inn vcm low high low high test_mirror
+
+* integrator as in hall_afe, INP on the inverting side, 1 pF on each output
+xamp   vdd 0 iamp vcm inn inp outp outn low high low high amp
+clp    outp 0 1p
+cln    outn 0 1p
 
 * operating point only
-ldcp   outp xdut.inn 1e12
-ldcn   outn xdut.inp 1e12
+ldcp   outp inp 1e12
+ldcn   outn inn 1e12
 
-* Hall-current input, into inp and out of inn
-iin    xdut.inn xdut.inp dc 0 ac 1
+* Hall-current input, out of inp and into inn as a positive field drives it
+iin    inp inn dc 0 ac 1
+
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
+
+* Newton and its stepping fail on this circuit, so the operating point comes
+* from a 50 us transient.
+optran 0 0 0 100n 50u 0
+
+* The chopper moves the amplifier's flicker noise to 62.5 kHz and above,
+* where the integration window rejects it. The estimate takes the input
+* density there as white over the window's noise bandwidth 1/(2T). The
+* plain integral from 10 Hz, with the chopper held, is printed beside it.
+noise v(outp,outn) iin lin 5 62.4k 62.6k
+let density = inoise_total / sqrt(200)
+set density_value = "$&density"
 noise v(outp,outn) iin dec 20 10 7812.5
-setplot noise2
-let noise_ut_rms = 1e3 * 2 * inoise_total / 1.08e-9
-print noise_ut_rms
+let unchopped = inoise_total
+let density   = $density_value
+
+* iin drives inp and inn in opposite sense, so the differential current is
+* twice iin, 1.08 nA per mT.
+let noise_ut_rms           = 1e3 * 2 * density * sqrt(7812.5) / 1.08e-9
+let noise_unchopped_ut_rms = 1e3 * 2 * unchopped / 1.08e-9
+print noise_ut_rms noise_unchopped_ut_rms
 .endc
 .end

@@ -1,27 +1,29 @@
 * power.sp   supply power over one frame, less the plate current
 *-----------------------------------------------------------------------------
 * The plate bias is excluded: vdd times the current that plate A takes in at
-* its biased terminals, half the sum of its terminal current magnitudes.
+* its biased terminals, half the sum of its terminal current magnitudes. The
+* average runs over the first frame, from the rise of hold in its cycle 0 to
+* the rise of valid at its end.
 
 .include common/cells.inc
 .include common/frame.inc
 
-.param t0    = 0.5u
-.param frame = 68u
 
-vfield field    0 dc 10m
+vfield field    0 pwl(0 0 {t_rstn} 0 {t_rstn + 0.1u} 10m)
 vdir   spin_dir 0 dc 0
 vtest  test_en  0 dc 0
 
 .options method=gear reltol=1e-4
 .tran 20n {t0 + frame + 1u}
-.save v(valid) v(vdd_src) v(core_src) i(vsup) i(vcore) i(vma1) i(vma2) i(vma3) i(vma4)
+.save v(hold) v(valid) v(vdd_src) v(core_src) i(vsup) i(vcore) i(vma1) i(vma2) i(vma3) i(vma4)
 
 .control
 set num_threads=1
+* XSPICE bridges cut trtol to 1 for every device, so it is set back to 7.
+set xtrtol=7
 run
-meas tran t_start when v(valid)=0.6 fall=1
-meas tran t_stop  when v(valid)=0.6 fall=2
+meas tran t_start when v(hold)=0.6 rise=1
+meas tran t_stop  when v(valid)=0.6 rise=1
 let p_supply = -v(vdd_src) * i(vsup) - v(core_src) * i(vcore)
 let p_plate  = v(vdd_src) * (abs(i(vma1)) + abs(i(vma2)) + abs(i(vma3)) + abs(i(vma4))) / 2
 meas tran supply_w avg p_supply from=$&t_start to=$&t_stop

@@ -8,12 +8,10 @@
 .include common/cells.inc
 .include common/frame.inc
 
-.param t0       = 0.5u
-.param frame    = 68u
 .param ripple   = 50m
 .param t_ripple = {t0 + 2 * frame}
 
-vfield field    0 pwl(0 10m {t0 + frame + 2u} 10m {t0 + frame + 2.1u} -10m
+vfield field    0 pwl(0 0 {t_rstn} 0 {t_rstn + 0.1u} 10m {t0 + frame + 2u} 10m {t0 + frame + 2.1u} -10m
 +                     {t0 + 2 * frame + 2u} -10m {t0 + 2 * frame + 2.1u} 10m)
 vdir   spin_dir 0 dc 0
 vtest  test_en  0 dc 0
@@ -24,12 +22,15 @@ vtest  test_en  0 dc 0
 
 .control
 set num_threads=1
+* XSPICE bridges cut trtol to 1 for every device, so it is set back to 7.
+set xtrtol=7
 run
-meas tran v_pos  find v(outp,outn) when v(valid)=0.6 fall=2
-meas tran v_neg  find v(outp,outn) when v(valid)=0.6 fall=3
-meas tran v_rip1 find v(outp,outn) when v(valid)=0.6 fall=4
-meas tran v_rip2 find v(outp,outn) when v(valid)=0.6 fall=5
-meas tran v_rip3 find v(outp,outn) when v(valid)=0.6 fall=6
+let vout = v(outp) - v(outn)
+meas tran v_pos  find vout when v(valid)=0.6 fall=1
+meas tran v_neg  find vout when v(valid)=0.6 fall=2
+meas tran v_rip1 find vout when v(valid)=0.6 fall=3
+meas tran v_rip2 find vout when v(valid)=0.6 fall=4
+meas tran v_rip3 find vout when v(valid)=0.6 fall=5
 let slope_mv_mt = 1000 * (v_pos - v_neg) / 20
 let shift1_ut = 1e6 * (v_rip1 - v_pos) / slope_mv_mt
 let shift2_ut = 1e6 * (v_rip2 - v_pos) / slope_mv_mt

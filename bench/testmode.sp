@@ -8,10 +8,8 @@
 .include common/cells.inc
 .include common/frame.inc
 
-.param t0    = 0.5u
-.param frame = 68u
 
-vfield field   0 pwl(0 10m {t0 + frame + 2u} 10m {t0 + frame + 2.1u} -10m
+vfield field   0 pwl(0 0 {t_rstn} 0 {t_rstn + 0.1u} 10m {t0 + frame + 2u} 10m {t0 + frame + 2.1u} -10m
 +                    {t0 + 2 * frame + 2u} -10m {t0 + 2 * frame + 2.1u} 0)
 vdir   spin_dir 0 dc 0
 vtest  test_en  0 pwl(0 0 {t0 + 2 * frame - 10u} 0 {t0 + 2 * frame - 9.99u} {vdd_core})
@@ -22,11 +20,14 @@ vtest  test_en  0 pwl(0 0 {t0 + 2 * frame - 10u} 0 {t0 + 2 * frame - 9.99u} {vdd
 
 .control
 set num_threads=1
+* XSPICE bridges cut trtol to 1 for every device, so it is set back to 7.
+set xtrtol=7
 run
-meas tran v_pos   find v(outp,outn) when v(valid)=0.6 fall=2
-meas tran v_neg   find v(outp,outn) when v(valid)=0.6 fall=3
-meas tran v_test1 find v(outp,outn) when v(valid)=0.6 fall=4
-meas tran v_test2 find v(outp,outn) when v(valid)=0.6 fall=5
+let vout = v(outp) - v(outn)
+meas tran v_pos   find vout when v(valid)=0.6 fall=1
+meas tran v_neg   find vout when v(valid)=0.6 fall=2
+meas tran v_test1 find vout when v(valid)=0.6 fall=3
+meas tran v_test2 find vout when v(valid)=0.6 fall=4
 meas tran pol1    find v(test_pol) when v(test_sel)=0.6 rise=1
 let slope_mv_mt = 1000 * (v_pos - v_neg) / 20
 let sign = 1

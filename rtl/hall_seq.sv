@@ -2,7 +2,7 @@
 // hall_seq.sv   phase sequencer of the Hall front end
 // ----------------------------------------------------------------------------
 
-`timescale 1ns / 1ns
+`timescale 1ns / 1ps
 
 module hall_seq (
     input  logic clk,

@@ -4,13 +4,19 @@
 * Terminal pairs share a role in every phase: P1 = A1-B2, P2 = A2-B1,
 * P3 = A3-B4, P4 = A4-B3. In phase k the pairs k and k+1 take the bias
 * (source on the A side, sink on the B side), pair k+2 joins INP and pair
-* k+3 joins INN. bk is high when pair k is biased; its link is on otherwise
-* and then carries the 18 uA that plate A passes to plate B. The junction
+* k+3 joins INN. bk is high when pair k is biased and lk when its link is on,
+* carrying the 18 uA that plate A passes to plate B. The two overlap at a
+* spin edge, so the source and sink never lose their path. The junction
 * switches see only the Hall current, and each pair's link error reaches
 * INP in one phase and INN in another, so spinning removes it.
+*
+* A pair's node swings between the bias and the sense potential at its spin
+* edges, and the charge that this leaves on INP or INN is the difference of
+* the A and B terminal capacitances times the swing. The B terminals carry
+* dummy junction switches, held off, so that the two match.
 
 .subckt spin_matrix vdd vss pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn
-+ b1 b1b b2 b2b b3 b3b b4 b4b j1 j1b j2 j2b j3 j3b j4 j4b
++ b1 b1b b2 b2b b3 b3b b4 b4b l1 l1b l2 l2b l3 l3b l4 l4b j1 j1b j2 j2b j3 j3b j4 j4b
 
 * bias source, A side
 xsrc1  pa1 src  b1  b1b  vdd vss tgate
@@ -25,10 +31,10 @@ xsnk3  pb4 snk  b3  b3b  vdd vss tgate
 xsnk4  pb3 snk  b4  b4b  vdd vss tgate
 
 * links
-xlnk1  pa1 pb2  b1b b1   vdd vss tgate
-xlnk2  pa2 pb1  b2b b2   vdd vss tgate
-xlnk3  pa3 pb4  b3b b3   vdd vss tgate
-xlnk4  pa4 pb3  b4b b4   vdd vss tgate
+xlnk1  pa1 pb2  l1  l1b  vdd vss tgate
+xlnk2  pa2 pb1  l2  l2b  vdd vss tgate
+xlnk3  pa3 pb4  l3  l3b  vdd vss tgate
+xlnk4  pa4 pb3  l4  l4b  vdd vss tgate
 
 * junctions to INP: pair k in phase k-2
 xinp1  pa1 inp  j3  j3b  vdd vss tgate
@@ -41,5 +47,15 @@ xinn1  pa1 inn  j2  j2b  vdd vss tgate
 xinn2  pa2 inn  j3  j3b  vdd vss tgate
 xinn3  pa3 inn  j4  j4b  vdd vss tgate
 xinn4  pa4 inn  j1  j1b  vdd vss tgate
+
+* dummy junctions on the B side, never switched
+xdmp1  pb2 inp  vss vdd  vdd vss tgate
+xdmn1  pb2 inn  vss vdd  vdd vss tgate
+xdmp2  pb1 inp  vss vdd  vdd vss tgate
+xdmn2  pb1 inn  vss vdd  vdd vss tgate
+xdmp3  pb4 inp  vss vdd  vdd vss tgate
+xdmn3  pb4 inn  vss vdd  vdd vss tgate
+xdmp4  pb3 inp  vss vdd  vdd vss tgate
+xdmn4  pb3 inn  vss vdd  vdd vss tgate
 
 .ends spin_matrix

@@ -28,13 +28,15 @@ C {lab_pin.sym} 280 -700 0 0 {name=l7 lab=iref}
 C {lab_pin.sym} 320 -700 0 1 {name=l8 lab=vdd}
 T {plate source 36 uA
 36 unit fingers, 9 x MP1} 260 -655 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -700 0 0 {name=MP3 l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -700 0 0 {name=MP3 l=2u w=3.16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -730 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 620 -670 0 1 {name=l10 lab=pnref}
 C {lab_pin.sym} 580 -700 0 0 {name=l11 lab=iref}
 C {lab_pin.sym} 620 -700 0 1 {name=l12 lab=vdd}
-T {2 uA into the
-NMOS reference} 560 -655 0 0 0.2 0.2 {}
+T {1.6 uA into the NMOS reference.
+1.58u fingers offset the narrow-width
+gain, so the sink balances the
+source with the trim centred} 560 -655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -700 0 0 {name=MP5 l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -730 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 920 -670 0 1 {name=l14 lab=pamp}
@@ -84,7 +86,7 @@ C {lab_pin.sym} 320 -420 0 1 {name=l38 lab=src}
 C {lab_pin.sym} 280 -450 0 0 {name=l39 lab=cp}
 C {lab_pin.sym} 320 -450 0 1 {name=l40 lab=vdd}
 T {plate source cascode} 260 -405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -450 0 0 {name=MP3C l=1u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -450 0 0 {name=MP3C l=1u w=3.16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -480 0 1 {name=l41 lab=pnref}
 C {lab_pin.sym} 620 -420 0 1 {name=l42 lab=gn}
 C {lab_pin.sym} 580 -450 0 0 {name=l43 lab=cp}
@@ -120,7 +122,7 @@ C {lab_pin.sym} 2120 -170 0 1 {name=l62 lab=trim}
 C {lab_pin.sym} 2080 -200 0 0 {name=l63 lab=vcm}
 C {lab_pin.sym} 2120 -200 0 1 {name=l64 lab=tail}
 T {M14 = M13A + M13B} 2060 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN1C l=1u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN1C l=1u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l65 lab=gn}
 C {lab_pin.sym} -20 100 0 0 {name=l66 lab=cn}
 C {lab_pin.sym} 20 130 0 1 {name=l67 lab=nref}
@@ -134,12 +136,12 @@ C {lab_pin.sym} 320 130 0 1 {name=l71 lab=sink}
 C {lab_pin.sym} 320 100 0 1 {name=l72 lab=vss}
 T {sink cascode carries
 32.4 uA plus the trim} 260 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 350 0 0 {name=MN1 l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 350 0 0 {name=MN1 l=2u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 320 0 1 {name=l73 lab=nref}
 C {lab_pin.sym} -20 350 0 0 {name=l74 lab=gn}
 C {lab_pin.sym} 20 380 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 20 350 0 1 {name=l76 lab=vss}
-T {2 uA, 5 fingers
+T {1.6 uA, 4 fingers
 1u/2u, 0.4 uA each} -40 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 350 0 0 {name=MN2 l=2u w=81u ng=81 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 320 0 1 {name=l77 lab=sink}
@@ -202,4 +204,30 @@ C {lab_pin.sym} 900 680 0 1 {name=l110 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 650 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1200 620 0 1 {name=l111 lab=vcm}
 C {lab_pin.sym} 1200 680 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 650 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1500 620 0 1 {name=l113 lab=iref}
+C {lab_pin.sym} 1500 680 0 1 {name=l114 lab=vss}
+T {gate bus of seven mirrors} 1460 695 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 650 0 0 {name=CW8 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1800 620 0 1 {name=l115 lab=gn}
+C {lab_pin.sym} 1800 680 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 650 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2100 620 0 1 {name=l117 lab=cp}
+C {lab_pin.sym} 2100 680 0 1 {name=l118 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 650 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2400 620 0 1 {name=l119 lab=cn}
+C {lab_pin.sym} 2400 680 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2700 650 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2700 620 0 1 {name=l121 lab=tail}
+C {lab_pin.sym} 2700 680 0 1 {name=l122 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3000 650 0 0 {name=CW12 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 3000 620 0 1 {name=l123 lab=iamp}
+C {lab_pin.sym} 3000 680 0 1 {name=l124 lab=vss}
+T {route to the amplifier} 2960 695 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3300 650 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3300 620 0 1 {name=l125 lab=tbias}
+C {lab_pin.sym} 3300 680 0 1 {name=l126 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3600 650 0 0 {name=CW14 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3600 620 0 1 {name=l127 lab=dump}
+C {lab_pin.sym} 3600 680 0 1 {name=l128 lab=vss}
 T {plate bias: mirror 1 uA per PMOS finger, 0.4 uA per NMOS finger} -400 -900 0 0 0.3 0.3 {}

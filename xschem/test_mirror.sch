@@ -163,12 +163,13 @@ T {off: to vcm} 1660 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -450 0 0 {name=MP32 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -480 0 1 {name=l105 lab=psel}
 C {lab_pin.sym} 1420 -420 0 1 {name=l106 lab=inp}
-C {lab_pin.sym} 1380 -450 0 0 {name=l107 lab=polb}
+C {lab_pin.sym} 1380 -450 0 0 {name=l107 lab=pol}
 C {lab_pin.sym} 1420 -450 0 1 {name=l108 lab=vdd}
+T {pol = 0: into inp, out of inn} 1360 -405 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -450 0 0 {name=MP33 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -480 0 1 {name=l109 lab=psel}
 C {lab_pin.sym} 1720 -420 0 1 {name=l110 lab=inn}
-C {lab_pin.sym} 1680 -450 0 0 {name=l111 lab=pol}
+C {lab_pin.sym} 1680 -450 0 0 {name=l111 lab=polb}
 C {lab_pin.sym} 1720 -450 0 1 {name=l112 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 300 0 0 {name=MN30 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l113 lab=nout}
@@ -183,12 +184,12 @@ C {lab_pin.sym} 1720 300 0 1 {name=l120 lab=vss}
 T {off: to vcm} 1660 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 550 0 0 {name=MN32 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 520 0 1 {name=l121 lab=nsel}
-C {lab_pin.sym} 1380 550 0 0 {name=l122 lab=pol}
+C {lab_pin.sym} 1380 550 0 0 {name=l122 lab=polb}
 C {lab_pin.sym} 1420 580 0 1 {name=l123 lab=inn}
 C {lab_pin.sym} 1420 550 0 1 {name=l124 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 550 0 0 {name=MN33 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 520 0 1 {name=l125 lab=nsel}
-C {lab_pin.sym} 1680 550 0 0 {name=l126 lab=polb}
+C {lab_pin.sym} 1680 550 0 0 {name=l126 lab=pol}
 C {lab_pin.sym} 1720 580 0 1 {name=l127 lab=inp}
 C {lab_pin.sym} 1720 550 0 1 {name=l128 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}

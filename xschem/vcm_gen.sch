@@ -33,13 +33,15 @@ C {lab_pin.sym} 0 230 0 1 {name=l14 lab=rb3}
 C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=R8 w=0.5e-6 l=67e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 1 {name=l15 lab=rb3}
 C {lab_pin.sym} 0 330 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -130 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 300 -70 0 1 {name=l18 lab=vcm}
 T {equal caps to both rails
 keep vcm at vdd/2
-while vdd ramps} 260 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+while vdd ramps. 20u x 20u
+so that 0.5 pF of gate load
+settles in 5 us at ss} 260 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 1 {name=l19 lab=vcm}
 C {lab_pin.sym} 300 130 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 100 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}

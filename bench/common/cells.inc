@@ -18,4 +18,6 @@
 .include ../../build/xschem/integ_cap.spice
 .include ../../build/xschem/test_mirror.spice
 .include ../../build/xschem/level_shift.spice
+.include ../../build/xschem/skew_shift.spice
+.include ../../build/xschem/switch_drive.spice
 .include ../../build/xschem/vcm_gen.spice

@@ -4,6 +4,13 @@
 * A bench includes this and defines the field source vfield (node field, in
 * tesla), spin_dir and test_en sources, its .tran and its measures. Results
 * are read where valid falls, while the integrator holds them.
+*
+* The supplies ramp up from zero, because the operating point of the whole
+* front end at full supply does not converge. rst_n is released after 30 us,
+* when bias and common modes have settled (the startup bench gives 20 us),
+* and the first frame starts t0, on the third rising clock edge after that.
+* The field must stay at zero during the supply ramp, where a field made the
+* transient stop with "timestep too small"; benches step it at t_rstn.
 
 .include ../../spice/hall_afe.spice
 .include sequencer.inc
@@ -13,16 +20,19 @@
 .param dr       = 17.56
 .param ripple   = 0
 .param t_ripple = 0
-.param start    = 1
+.param start    = 0
 .param t_ramp   = 10u
-.param t_rstn   = 0.2u
+.param t_rstn   = 30.2u
+.param frame    = 68u
+.param t0       = {t_rstn + 2.3u}
 
-* supplies through 1 ohm, ramping from start x final in t_ramp
+* supplies through 1 mohm, ramping from start x final in t_ramp
+* With 1 ohm the operating point of the whole front end fails to converge.
 vsup   vdd_src  0        pwl(0 {start * vdd} {t_ramp} {vdd})
 vrip   vdd_rip  vdd_src  dc 0 sin(0 {ripple} 100k {t_ripple} 0 0)
-rsup   vdd_rip  vdd      1
+rsup   vdd_rip  vdd      1m
 vcore  core_src 0        pwl(0 {start * vdd_core} {t_ramp} {vdd_core})
-rcore  core_src vdd_core 1
+rcore  core_src vdd_core 1m
 
 * reference, 4 uA drawn out of iref, rising with the supply
 iref   iref 0 pwl(0 {start * 4u} {t_ramp} 4u)

@@ -8,8 +8,6 @@
 .include cells.inc
 .include frame.inc
 
-.param t0    = 0.5u
-.param frame = 68u
 
 vfield field    0 pwl(0 0 {t0 + frame + 2u} 0 {t0 + frame + 2.1u} 10m
 +                     {t0 + 2 * frame + 2u} 10m {t0 + 2 * frame + 2.1u} 0)
@@ -22,10 +20,13 @@ vtest  test_en  0 dc 0
 
 .control
 set num_threads=1
+* XSPICE bridges cut trtol to 1 for every device, so it is set back to 7.
+set xtrtol=7
 run
-meas tran v_zero find v(outp,outn) when v(valid)=0.6 fall=2
-meas tran v_full find v(outp,outn) when v(valid)=0.6 fall=3
-meas tran v_rev  find v(outp,outn) when v(valid)=0.6 fall=4
+let vout = v(outp) - v(outn)
+meas tran v_zero find vout when v(valid)=0.6 fall=1
+meas tran v_full find vout when v(valid)=0.6 fall=2
+meas tran v_rev  find vout when v(valid)=0.6 fall=3
 let slope_mv_mt   = 1000 * (v_full - v_zero) / 10
 let offset_fwd_ut = 1e6 * v_zero / slope_mv_mt
 let offset_rev_ut = 1e6 * v_rev / slope_mv_mt

@@ -9,13 +9,28 @@
 ain    [%vd(clk vss) %vd(rst_n vss) %vd(spin_dir vss) %vd(test_en vss)]
 +      [d_clk d_rst_n d_spin_dir d_test_en] seq_in
 
+* Icarus sets the inputs to 0 before its processes wait on them, so a reset
+* held from time zero is never seen as an edge. rst_n is therefore raised for
+* the first few nanoseconds, from a tick that runs only while rst_n is low.
+alow   d_low seq_low
+atick  %vd(rst_n vss) d_tick seq_tick
+aarm   d_low d_tick d_low d_low d_arm d_arm_b seq_arm
+aseen  [d_rst_n d_arm] d_rst_seen seq_or
+
 * sequencer, ports in declaration order
-aseq   [d_clk d_rst_n d_spin_dir d_test_en]
+aseq   [d_clk d_rst_seen d_spin_dir d_test_en]
 +      [d_ph1 d_ph2 d_ph3 d_ph4 d_hold d_rst d_chop d_test_sel d_test_pol d_valid]
 +      seq_logic
 
+* XSPICE starts every output at 0, which leaves the integrator without a DC
+* path at the operating point. rst and ph1 are held at their reset values
+* until the first clock edge, when Icarus has long since reset.
+apow   d_low d_clk d_low d_low d_power d_power_b seq_arm
+aprst  [d_rst d_power] d_rst_out seq_or
+aprph  [d_ph1 d_power] d_ph1_out seq_or
+
 * outputs with 2 ns edges into the buffers
-aout   [d_ph1 d_ph2 d_ph3 d_ph4 d_hold d_rst d_chop d_test_sel d_test_pol d_valid]
+aout   [d_ph1_out d_ph2 d_ph3 d_ph4 d_hold d_rst_out d_chop d_test_sel d_test_pol d_valid]
 +      [a_ph1 a_ph2 a_ph3 a_ph4 a_hold a_rst a_chop a_test_sel a_test_pol a_valid]
 +      seq_out
 
@@ -35,6 +50,10 @@ xbval  valid    a_valid    vdd_core vss sg13g2_buf_2
 
 * The sign-off tool puts the project root in place of $ROOT. A standalone
 * run needs a copy of this file with the path written out.
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/hall_seq.vvp"]
+.model seq_logic d_cosim   simulation="ivlng" sim_args=["$ROOT/build/hall_seq.vvp"]
 .model seq_in    adc_bridge in_low={vdd_core / 2} in_high={vdd_core / 2}
 .model seq_out   dac_bridge out_low=0 out_high={vdd_core} t_rise=2n t_fall=2n
+.model seq_low   d_pulldown
+.model seq_tick  d_osc     cntl_array=[0 {vdd_core / 2}] freq_array=[100meg 1]
+.model seq_arm   d_dff     ic=1
+.model seq_or    d_or

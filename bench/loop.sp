@@ -1,0 +1,216 @@
+* loop.sp   loop gains of the integrator with plates, Tian probes
+*-----------------------------------------------------------------------------
+
+.include common/cells.inc
+.include ../spice/spin_matrix.spice
+.include ../spice/amp.spice
+
+.param vdd = 3.3
+
+* supply and reference
+vsup   vdd_src 0 {vdd}
+rsup   vdd_src vdd 1
+iref   iref 0 4u
+rref   iref 0 50meg
+
+* static controls through 1 kohm: spin phase 1, chopper state A
+vhi    hi 0 {vdd}
+vlo    lo 0 0
+rhi    hi high 1k
+rlo    lo low 1k
+
+* reset asserted, the runs in integration alter these four
+rrsth  hi rst 1k
+rrstl  lo rst 1e12
+rrstbh hi rstb 1e12
+rrstbl lo rstb 1k
+
+* plates in spin phase 1, field at 0
+.model plate hall_plate dr=17.56
+npa    pa1 pa2 pa3 pa4 0 plate
+npb    pb1 pb2 pb3 pb4 0 plate
+xspin  vdd 0 pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn
++      high low high low low high low high low high low high high low high low
++      high low low high low high low high spin_matrix
+
+* bias, references, test mirror off
+xbias  vdd 0 iref src snkb inp inn vcm iamp tbias plate_bias
+xvcm   vdd 0 vcm vcm_gen
+xtest  vdd 0 tbias inp inn vcm low high low high test_mirror
+
+* integrator, 1 pF on each output
+xamp   vdd 0 iamp vcm inp inn inp inn drvp drvn outp outn low high rst rstb
++      amp_core
+clp    outp 0 1p
+cln    outn 0 1p
+
+* Tian probes: amplifier drive to its outputs, and the plate-bias sink
+vprp   drvp outp dc 0 ac 0
+iprp   0 drvp dc 0 ac 0
+vprn   drvn outn dc 0 ac 0
+iprn   0 drvn dc 0 ac 0
+vprb   snkb snk dc 0 ac 0
+iprb   0 snkb dc 0 ac 0
+
+* The integrating configuration has no DC path around the amplifier, and the
+* plate offset would drive it to a rail. These resistors hold its operating
+* point near the reset one. They act below 25 kHz, far under every crossing.
+rfbn   outn inp 1meg
+rfbp   outp inn 1meg
+
+.options method=gear reltol=1e-4
+.save v(drvp) v(drvn) v(snkb) vprp#branch vprn#branch vprb#branch
+
+.control
+set num_threads=1
+
+* Newton and its stepping fail on this circuit and fall back to a 10 us
+* transient, too short for vcm and the trim loop. Go straight to a 50 us one.
+optran 0 0 0 100n 50u 0
+
+* Each margin is read where the loop gain last falls through unity, and stays
+* 0, which fails its row, if it never does.
+
+* differential loop in reset
+alter vprp acmag = 1
+alter vprn acmag = 1
+alter vprn acphase = 180
+ac dec 15 1k 1g
+let v1 = (v(drvp) - v(drvn)) / 2
+let i1 = (vprp#branch - vprn#branch) / 2
+alter vprp acmag = 0
+alter vprn acmag = 0
+alter vprn acphase = 0
+alter iprp acmag = 1
+alter iprn acmag = 1
+alter iprn acphase = 180
+ac dec 15 1k 1g
+let v2 = (v(drvp) - v(drvn)) / 2
+let i2 = (vprp#branch - vprn#branch) / 2
+alter iprp acmag = 0
+alter iprn acmag = 0
+alter iprn acphase = 0
+let t = -1 / (1 - 1 / (2 * (ac1.i1 * v2 - ac1.v1 * i2) + ac1.v1 + i2))
+let tmag = mag(t)
+let tph = 180 / pi * ph(t)
+let pm_reset_deg = 0
+let k = length(tmag) - 1
+while k > 0
+  if tmag[k - 1] >= 1 and tmag[k] < 1
+    let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
+    let pm_reset_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
+    let k = 0
+  else
+    let k = k - 1
+  end
+end
+
+* integrate from here on
+alter rrsth = 1e12
+alter rrstl = 1k
+alter rrstbh = 1k
+alter rrstbl = 1e12
+
+* differential loop
+alter vprp acmag = 1
+alter vprn acmag = 1
+alter vprn acphase = 180
+ac dec 15 1k 1g
+let v1 = (v(drvp) - v(drvn)) / 2
+let i1 = (vprp#branch - vprn#branch) / 2
+alter vprp acmag = 0
+alter vprn acmag = 0
+alter vprn acphase = 0
+alter iprp acmag = 1
+alter iprn acmag = 1
+alter iprn acphase = 180
+ac dec 15 1k 1g
+let v2 = (v(drvp) - v(drvn)) / 2
+let i2 = (vprp#branch - vprn#branch) / 2
+alter iprp acmag = 0
+alter iprn acmag = 0
+alter iprn acphase = 0
+let t = -1 / (1 - 1 / (2 * (ac3.i1 * v2 - ac3.v1 * i2) + ac3.v1 + i2))
+let tmag = mag(t)
+let tph = 180 / pi * ph(t)
+let pm_diff_deg = 0
+let k = length(tmag) - 1
+while k > 0
+  if tmag[k - 1] >= 1 and tmag[k] < 1
+    let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
+    let pm_diff_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
+    let k = 0
+  else
+    let k = k - 1
+  end
+end
+
+* plateau as measured, the largest loop gain above the 25 kHz corner of the
+* bench's DC feedback
+let plateau = vecmax(tmag * (real(frequency) ge 200k))
+
+* amplifier common-mode loop
+alter vprp acmag = 1
+alter vprn acmag = 1
+ac dec 15 1k 1g
+let v1 = (v(drvp) + v(drvn)) / 2
+let i1 = (vprp#branch + vprn#branch) / 2
+alter vprp acmag = 0
+alter vprn acmag = 0
+alter iprp acmag = 1
+alter iprn acmag = 1
+ac dec 15 1k 1g
+let v2 = (v(drvp) + v(drvn)) / 2
+let i2 = (vprp#branch + vprn#branch) / 2
+alter iprp acmag = 0
+alter iprn acmag = 0
+let t = -1 / (1 - 1 / (2 * (ac5.i1 * v2 - ac5.v1 * i2) + ac5.v1 + i2))
+let tmag = mag(t)
+let tph = 180 / pi * ph(t)
+let pm_cm_amp_deg = 0
+let k = length(tmag) - 1
+while k > 0
+  if tmag[k - 1] >= 1 and tmag[k] < 1
+    let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
+    let pm_cm_amp_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
+    let k = 0
+  else
+    let k = k - 1
+  end
+end
+
+* plate-bias common-mode loop
+alter vprb acmag = 1
+ac dec 15 1k 1g
+let v1 = v(snkb)
+let i1 = vprb#branch
+alter vprb acmag = 0
+alter iprb acmag = 1
+ac dec 15 1k 1g
+let v2 = v(snkb)
+let i2 = vprb#branch
+alter iprb acmag = 0
+let t = -1 / (1 - 1 / (2 * (ac7.i1 * v2 - ac7.v1 * i2) + ac7.v1 + i2))
+let tmag = mag(t)
+let tph = 180 / pi * ph(t)
+let pm_cm_bias_deg = 0
+let k = length(tmag) - 1
+while k > 0
+  if tmag[k - 1] >= 1 and tmag[k] < 1
+    let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
+    let pm_cm_bias_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
+    let k = 0
+  else
+    let k = k - 1
+  end
+end
+
+setplot new
+let pm_diff_deg    = ac4.pm_diff_deg
+let pm_cm_amp_deg  = ac6.pm_cm_amp_deg
+let pm_cm_bias_deg = ac8.pm_cm_bias_deg
+let plateau        = ac4.plateau
+let pm_reset_deg   = ac2.pm_reset_deg
+print pm_diff_deg pm_cm_amp_deg pm_cm_bias_deg plateau pm_reset_deg
+.endc
+.end

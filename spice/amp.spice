@@ -1,0 +1,27 @@
+* ----------------------------------------------------------------------------
+* amp.spice   chopped integrating amplifier, upper level
+* ----------------------------------------------------------------------------
+
+* The core keeps the amplifier's drive (drvp, drvn) apart from the output
+* nodes, and the input plates of C_INT (sinp, sinn) apart from the inputs, so
+* that a testbench can open the loop there. amp joins them.
+.subckt amp_core vdd vss ibias vcm inp inn sinp sinn drvp drvn outp outn
++ chop chopb rst rstb
+
+* choppers and amplifier
+xchin  vdd vss inp inn gp gn chop chopb chopper
+xota   vdd vss ibias gp gn dp dn fp fn cmc drvp drvn ota
+xchfd  vdd vss dp dn fp fn chop chopb chopper
+
+* common mode
+xcmfb  vdd vss ibias vcm outp outn cmc cmfb
+
+* integrating capacitors
+xint   vdd vss sinp sinn outp outn vcm rst rstb integ_cap
+
+.ends amp_core
+
+.subckt amp vdd vss ibias vcm inp inn outp outn chop chopb rst rstb
+xcore  vdd vss ibias vcm inp inn inp inn outp outn outp outn chop chopb rst rstb
++      amp_core
+.ends amp

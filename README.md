@@ -1,15 +1,17 @@
 # Hall Read-Out Front End on IHP SG13G2
 
-This IP reads two cross-shaped Hall plates in the current mode and converts the
-field into a differential voltage. Plate A is fed 36 uA by a cascode PMOS
-source and plate B returns it to a cascode NMOS sink; the plates pass the
-current to each other through link switches, while their junctions reach a
-chopper-stabilised integrator that collects only the Hall currents. Spinning
-removes the plates' own offset, chopping removes the amplifier offset that the
-plate conductance turns into current, and a reset with offset storage keeps
-the rest out of the result. A conversion integrates for 64 us and gives
-8 mV/mT over a full scale of +-10 mT. A phase sequencer in SystemVerilog runs
-the 68-cycle frame from a 1 MHz clock.
+This IP reads two cross-shaped Hall plates in the current mode and converts
+the field into a differential voltage for a position-sensing chip. Plate A is
+fed 36 uA by a cascode PMOS source and plate B returns it to a cascode NMOS
+sink, while link switches pass the current from one plate to the other. The
+junctions of the sense terminals reach a chopper-stabilised integrator, which
+collects only the Hall currents on C_INT for 64 us. Spinning removes the
+plates' own offset, chopping removes the amplifier offset that the plate
+conductance turns into current, and a reset with offset storage keeps the
+rest out of the result. The target is 8 mV/mT over a full scale of +-10 mT
+at 3.0 to 3.6 V and -40 to 85 C. A phase sequencer in SystemVerilog runs the
+68-cycle frame from a 1 MHz clock, and a test mode adds a mirror current
+equal to 5 mT so that the whole path can be checked without a magnet.
 
 ## 1. Block Diagram
 
