@@ -69,9 +69,12 @@ finding with its fix and the test or run that covers it.
    * - Break-before-make bias switches left the source and sink open at every
        spin edge.
      - minor
-     - Bias and link switches make before break, junction switches break
-       before make.
-     - waveform check of the source and sink drains at spin edges
+     - Planned as make-before-break of bias and link. The design breaks
+       every switch before it makes instead, because a pair's bias and link
+       on together short the source to the sink. Pair k+1 stays biased
+       across the edge from phase k to k+1, and a latch holds each pair's
+       bias across the phase handover, so the source and sink keep a path.
+     - waveform check of the source and sink at spin edges (section 3)
    * - Two separate shifters for chop and its complement differ by up to a
        nanosecond at 1.08 V.
      - minor
@@ -152,3 +155,42 @@ answers it.
        and loop on its extracted netlist at every corner. The core is not
        drawn yet, so this stands in signoff/pending.
      - not built yet (signoff/pending, drawn_core)
+
+3. Runs Asked for by the Review
+===============================
+
+The review asked for four runs outside CI. Each was run once at
+tt_3v3_27c on the schematic, through copies of the sign-off tool's decks,
+unless stated otherwise. The table below gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 15
+
+   * - Run
+     - Result
+     - Outcome
+   * - One link switch (pair A1-B2) made 10 % wider, offset frames with
+       dR at full scale, both spin directions
+     - The offset moved from -22.57 mT to -22.72 mT forward and from
+       +22.00 mT to +22.09 mT in reverse. The link mismatch costs about
+       0.15 mT, but the offset itself misses the 200 uT row by a factor of
+       100 in both runs.
+     - fail (offset row missed with or without the wider link)
+   * - Input pair with a 3 mV threshold shift on one device, as a 3 mV
+       source in series with its gate in a copy of the ota
+     - The transient stopped with "timestep too small" at 4.9 us, during
+       the supply ramp, so no offset was measured.
+     - not run to the end
+   * - Test-mirror node read between frames at ff_3v6_85c
+     - Not run.
+     - not run
+   * - Plate source and sink across spin edges, a 46 us run with 2 ns steps
+     - With bias and link making before they break, the plate current fell
+       to 0.4 uA at the edges and the source and sink nodes moved by 0.1 V,
+       because a pair's bias and link were on together. After the change
+       to break-before-make with latched bias enables, the source node
+       stays between 1.74 and 1.88 V (its cascode needs it below 2.53 V)
+       and the sink node between 1.43 and 1.61 V (above 0.98 V), so both
+       stay in saturation. Checked at tt only.
+     - pass at tt

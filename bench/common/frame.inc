@@ -26,13 +26,16 @@
 .param frame    = 68u
 .param t0       = {t_rstn + 2.3u}
 
-* supplies through 1 mohm, ramping from start x final in t_ramp
-* With 1 ohm the operating point of the whole front end fails to converge.
+* supplies through 1 mohm with 100 nF of decoupling, ramping from start x
+* final in t_ramp. Without the decoupling a slope run at ss_3v0_m40c stopped
+* with "timestep too small" at vdd in its first frame.
 vsup   vdd_src  0        pwl(0 {start * vdd} {t_ramp} {vdd})
 vrip   vdd_rip  vdd_src  dc 0 sin(0 {ripple} 100k {t_ripple} 0 0)
 rsup   vdd_rip  vdd      1m
+cdec   vdd      0        100n
 vcore  core_src 0        pwl(0 {start * vdd_core} {t_ramp} {vdd_core})
 rcore  core_src vdd_core 1m
+cdecc  vdd_core 0        100n
 
 * reference, 4 uA drawn out of iref, rising with the supply
 iref   iref 0 pwl(0 {start * 4u} {t_ramp} 4u)

@@ -20,6 +20,7 @@ Each failure met while designing the front end is kept here with its cause and i
 | With the operating point forced by `rshunt=1e9` (1 Gohm from every node to ground), the test mode read 2.93 mT for 5 mT (testmode at tt, -41.4 %). | rshunt draws about 1.6 nA from every node, as much as the 2.7 nA test mirror carries, and the frames no longer needed it once the supplies ramp from zero. | rshunt was removed from every bench. |
 | One 68 us frame of the switch control alone took 763 s of CPU at tt, against 90 s for a whole frame. | Eight delay cells a phase (32 sg13g2_dlygate4sd3_1) and a gate tree for each enable, 588 transistors switching in long cascades at every spin edge. | Make-before-break and break-before-make come from one skewed level shifter per enable (skew_shift), with the links sharing the bias shifters (190 transistors). ngspice's trtol, which any XSPICE device cuts to 1, is set back to 7. |
 | Chopper state times moved by up to 1 ns from frame to frame. | The sequencer's `timescale 1ns / 1ns` quantised the co-simulated output edges. | `timescale 1ns / 1ps`. |
+| The slope bench at ss_3v0_m40c stopped with "timestep too small" at node vdd in its first frame (CI run of 45a7f72), after the same bench ran at tt and ff. | The supplies reach the circuit through 1 mohm with no capacitance, so every switching current lands on a stiff node. | The bench supplies carry 100 nF of decoupling. The slope bench then runs at ss_3v0_m40c and reads 7.90 mV/mT (sim). |
 
 ## 3. Circuit
 
