@@ -5,38 +5,14 @@
 .include ../spice/spin_matrix.spice
 .include ../spice/amp.spice
 
-.param vdd = 3.3
-
-* supply and reference
-vsup   vdd_src 0 {vdd}
-rsup   vdd_src vdd 1
-iref   iref 0 4u
-rref   iref 0 50meg
-
-* static controls through 1 kohm: spin phase 1, chopper state A
-vhi    hi 0 {vdd}
-vlo    lo 0 0
-rhi    hi high 1k
-rlo    lo low 1k
+.param dr_plate = 17.56
+.include common/phase1.inc
 
 * reset asserted, the runs in integration alter these four
 rrsth  hi rst 1k
 rrstl  lo rst 1e12
 rrstbh hi rstb 1e12
 rrstbl lo rstb 1k
-
-* plates in spin phase 1, field at 0
-.model plate hall_plate dr=17.56
-npa    pa1 pa2 pa3 pa4 0 plate
-npb    pb1 pb2 pb3 pb4 0 plate
-xspin  vdd 0 pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn
-+      high low high low low high low high low high low high high low high low
-+      high low low high low high low high spin_matrix
-
-* bias, references, test mirror off
-xbias  vdd 0 iref src snkb inp inn vcm iamp tbias plate_bias
-xvcm   vdd 0 vcm vcm_gen
-xtest  vdd 0 tbias inp inn vcm low high low high test_mirror
 
 * integrator, 1 pF on each output
 xamp   vdd 0 iamp vcm inp inn inp inn drvp drvn outp outn low high rst rstb

@@ -9,32 +9,10 @@
 .include ../spice/spin_matrix.spice
 .include ../spice/amp.spice
 
-.param vdd = 3.3
-
-* supply and reference
-vsup   vdd_src 0 {vdd}
-rsup   vdd_src vdd 1
-iref   iref 0 4u
-rref   iref 0 50meg
-
-* static controls through 1 kohm: spin phase 1, chopper state A, integrating
-vhi    hi 0 {vdd}
-vlo    lo 0 0
-rhi    hi high 1k
-rlo    lo low 1k
-
-* plates in spin phase 1, balanced, no field
-.model plate hall_plate dr=0
-npa    pa1 pa2 pa3 pa4 0 plate
-npb    pb1 pb2 pb3 pb4 0 plate
-xspin  vdd 0 pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn
-+      high low high low low high low high low high low high high low high low
-+      high low low high low high low high spin_matrix
-
-* bias, references, test mirror off
-xbias  vdd 0 iref src snk inp inn vcm iamp tbias plate_bias
-xvcm   vdd 0 vcm vcm_gen
-xtest  vdd 0 tbias inp inn vcm low high low high test_mirror
+* plates balanced, no field
+.param dr_plate = 0
+.include common/phase1.inc
+vsnk   snkb snk 0
 
 * integrator as in hall_afe, INP on the inverting side, 1 pF on each output
 xamp   vdd 0 iamp vcm inn inp outp outn low high low high amp
