@@ -10,14 +10,14 @@
 
 .param t_end = 80u
 
-* supplies from zero, reset held until they are up
+* supplies from zero and together, reset held until they are up
 .param start  = 0
+.param t_core = 10u
 .param t_rstn = 12u
 vfield field    0 dc 0
 vdir   spin_dir 0 dc 0
 vtest  test_en  0 dc 0
 
-.options method=gear reltol=1e-4
 .tran 20n {t_end}
 .save v(outp) v(outn) v(xdut.inp) v(xdut.inn) i(vma1) i(vma2) i(vma3) i(vma4)
 

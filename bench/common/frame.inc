@@ -6,7 +6,11 @@
 * are read where valid falls, while the integrator holds them.
 *
 * The supplies ramp up from zero, because the operating point of the whole
-* front end at full supply does not converge. rst_n is released after 30 us,
+* front end at full supply does not converge. vdd_core is up in 2 us, before
+* vdd, so that the level shifters see defined inputs while vdd rises. With
+* both ramping together their latches resolved at vdd near 1.7 V, where a
+* time step above 20 ns stopped the transient with "timestep too small".
+* rst_n is released after 30 us,
 * when bias and common modes have settled (the startup bench gives 20 us),
 * and the first frame starts t0, on the third rising clock edge after that.
 * The field must stay at zero during the supply ramp, where a field made the
@@ -15,6 +19,12 @@
 .include ../../spice/hall_afe.spice
 .include sequencer.inc
 
+* At -40 C some diagonal entries of the matrix fall below the default pivot
+* threshold of 1e-13, and the reordering that follows multiplies the fill-in
+* by six and the CPU time of a frame at ss_3v0_m40c by three. Benches give
+* the time step limit of 100 ns as the fourth .tran argument.
+.options method=gear reltol=1e-4 pivtol=1e-18
+
 .param vdd      = 3.3
 .param vdd_core = 1.2
 .param dr       = 17.56
@@ -22,6 +32,7 @@
 .param t_ripple = 0
 .param start    = 0
 .param t_ramp   = 10u
+.param t_core   = 2u
 .param t_rstn   = 30.2u
 .param frame    = 68u
 .param t0       = {t_rstn + 2.3u}
@@ -33,7 +44,7 @@ vsup   vdd_src  0        pwl(0 {start * vdd} {t_ramp} {vdd})
 vrip   vdd_rip  vdd_src  dc 0 sin(0 {ripple} 100k {t_ripple} 0 0)
 rsup   vdd_rip  vdd      1m
 cdec   vdd      0        100n
-vcore  core_src 0        pwl(0 {start * vdd_core} {t_ramp} {vdd_core})
+vcore  core_src 0        pwl(0 {start * vdd_core} {t_core} {vdd_core})
 rcore  core_src vdd_core 1m
 cdecc  vdd_core 0        100n
 
