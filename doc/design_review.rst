@@ -159,9 +159,10 @@ answers it.
 3. Runs Asked for by the Review
 ===============================
 
-The review asked for four runs outside CI. Each was run once at
-tt_3v3_27c on the schematic, through copies of the sign-off tool's decks,
-unless stated otherwise. The table below gives the outcome.
+The review asked for four runs outside CI. Each was run once on the
+schematic, at tt_3v3_27c unless stated otherwise, through copies of the
+sign-off tool's decks or of the project in a separate work tree. The table
+below gives the outcome.
 
 .. list-table::
    :header-rows: 1
@@ -179,12 +180,25 @@ unless stated otherwise. The table below gives the outcome.
      - fail (offset row missed with or without the wider link)
    * - Input pair with a 3 mV threshold shift on one device, as a 3 mV
        source in series with its gate in a copy of the ota
-     - The transient stopped with "timestep too small" at 4.9 us, during
-       the supply ramp, so no offset was measured.
-     - not run to the end
-   * - Test-mirror node read between frames at ff_3v6_85c
-     - Not run.
-     - not run
+     - A first attempt stopped with "timestep too small" in the supply ramp.
+       With vdd_core ramped before vdd (commit d712875) the offset bench ran
+       to the end (signoff sim of offset at tt, nominal sample). The offset
+       moved from -22.59 mT to -22.71 mT forward and from +22.01 mT to
+       +23.37 mT in reverse, so the part common to both directions moved
+       from -0.29 mT to +0.33 mT, and the slope of the offset bench fell
+       from 8.17 to 7.78 mV/mT. The chopper order does not hold 3 mV of
+       input offset within 200 uT, and the spur of 0.8 V costs 5 % of the
+       slope.
+     - fail
+   * - Test-mirror output nodes read between frames at ff_3v6_85c
+     - The testmode bench at ff (commit d712875, a copy with the mirror's
+       pout and nout saved) reads both nodes within 0.1 mV of vcm in a
+       frame without test current and in the reset between the two test
+       frames, and within 1.1 mV of vcm while the current flows. Their
+       largest excursions, at switching instants, are +151 and -93 mV, so
+       the idle mirror no longer rides to a rail and its charge at a frame
+       start stays below 0.5 fC. test_mode itself reads +12.8 % at ff.
+     - pass
    * - Plate source and sink across spin edges, a 46 us run with 2 ns steps
      - With bias and link making before they break, the plate current fell
        to 0.4 uA at the edges and the source and sink nodes moved by 0.1 V,

@@ -8,8 +8,9 @@
 * The supplies ramp up from zero, because the operating point of the whole
 * front end at full supply does not converge. vdd_core is up in 2 us, before
 * vdd, so that the level shifters see defined inputs while vdd rises. With
-* both ramping together their latches resolved at vdd near 1.7 V, where a
-* time step above 20 ns stopped the transient with "timestep too small".
+* both ramping together their latches resolved on their own near 1.7 V,
+* which stopped the transient with "timestep too small" whenever the time
+* step there was longer than 20 ns.
 * rst_n is released after 30 us,
 * when bias and common modes have settled (the startup bench gives 20 us),
 * and the first frame starts t0, on the third rising clock edge after that.
@@ -21,8 +22,9 @@
 
 * At -40 C some diagonal entries of the matrix fall below the default pivot
 * threshold of 1e-13, and the reordering that follows multiplies the fill-in
-* by six and the CPU time of a frame at ss_3v0_m40c by three. Benches give
-* the time step limit of 100 ns as the fourth .tran argument.
+* by six and the CPU time of a frame at ss_3v0_m40c by three. The time step
+* stays at its default limit of 20 ns, because with 100 ns the ripple frames
+* stopped with "timestep too small" a few ns after a spin edge.
 .options method=gear reltol=1e-4 pivtol=1e-18
 
 .param vdd      = 3.3
