@@ -29,10 +29,32 @@ apow   d_low d_clk d_low d_low d_power d_power_b seq_arm
 aprst  [d_rst d_power] d_rst_out seq_or
 aprph  [d_ph1 d_power] d_ph1_out seq_or
 
-* outputs with 2 ns edges into the buffers
+* outputs with 2 ns edges, each through the output resistance and wire of a
+* flop into its buffer. Bridges that drove the buffers directly stopped 4 of
+* 46 frame runs with "timestep too small" a few ns after a spin edge.
 aout   [d_ph1_out d_ph2 d_ph3 d_ph4 d_hold d_rst_out d_chop d_test_sel d_test_pol d_valid]
-+      [a_ph1 a_ph2 a_ph3 a_ph4 a_hold a_rst a_chop a_test_sel a_test_pol a_valid]
++      [q_ph1 q_ph2 q_ph3 q_ph4 q_hold q_rst q_chop q_test_sel q_test_pol q_valid]
 +      seq_out
+rqph1  q_ph1      a_ph1      1k
+rqph2  q_ph2      a_ph2      1k
+rqph3  q_ph3      a_ph3      1k
+rqph4  q_ph4      a_ph4      1k
+rqhold q_hold     a_hold     1k
+rqrst  q_rst      a_rst      1k
+rqchop q_chop     a_chop     1k
+rqtsel q_test_sel a_test_sel 1k
+rqtpol q_test_pol a_test_pol 1k
+rqval  q_valid    a_valid    1k
+cwph1  a_ph1      vss        5f
+cwph2  a_ph2      vss        5f
+cwph3  a_ph3      vss        5f
+cwph4  a_ph4      vss        5f
+cwhold a_hold     vss        5f
+cwrst  a_rst      vss        5f
+cwchop a_chop     vss        5f
+cwtsel a_test_sel vss        5f
+cwtpol a_test_pol vss        5f
+cwval  a_valid    vss        5f
 
 * output drivers
 xbph1  ph1      a_ph1      vdd_core vss sg13g2_buf_2

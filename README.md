@@ -35,7 +35,7 @@ in spice/. The table below lists them.
 | spin_ctrl | SPICE | phase decode, bias latches, skewed shifters and gate drivers |
 | amp | SPICE | input chopper, ota, folded chopper, cmfb and integ_cap |
 | plate_bias, tgate, ota, chopper, cmfb, integ_cap, test_mirror, level_shift, skew_shift, switch_drive, vcm_gen | xschem | leaf cells |
-| hall_plate | Verilog-A | eight-resistor plate model, compiled by OpenVAF |
+| hall_plate | Verilog-A | plate model with four sides and two diagonals, compiled by OpenVAF (the eight-resistor form is not built yet) |
 | hall_seq | SystemVerilog | 68-cycle phase sequencer, run in the benches through d_cosim and Icarus |
 
 ## 2. Results
@@ -87,6 +87,7 @@ Two commands set up and run everything on a fresh machine of the chip kind
 |---|---|
 | `make sim` | builds the netlists, the plate model and the sequencer, and runs one conversion at tt_3v3_27c (the slope bench), printing the result |
 | `make test` | builds everything, runs the project's own tests, then `signoff run signoff/hall_afe.toml` whole, and prints signoff/pending |
+| `make records` | runs the records kept outside CI (offset_clean at every corner, from records/hall_afe_records.toml) and writes them into doc/records/ |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -99,10 +100,13 @@ each is present and fails if one is missing.
 Every bench is a plain ngspice deck in bench/, run by `signoff` at the three
 corners of signoff/hall_afe.limits.toml. The frame benches run the whole front
 end on transistors with both plates, the co-simulated sequencer and its
-stdcell drivers. Their supplies ramp up from zero in 10 us, rst_n is released
-at 30 us and the first frame starts at 32.5 us, because the operating point of
-the whole circuit at full supply does not converge. Results are read at the
-fall of `valid`, in the hold of the next frame. The noise figure is an
+stdcell drivers. Their supplies ramp up from zero, vdd_core in 2 us and vdd
+in 10 us, rst_n is released at 30 us and the first frame starts at 32.5 us,
+because the operating point of the whole circuit at full supply does not
+converge. Results are read at the fall of `valid`, in the hold cycle that
+follows the window. The frame benches set a pivot threshold of 1e-18, without
+which a frame at ss_3v0_m40c costs three times as much, and keep the time
+step limit at 20 ns. The noise figure is an
 estimate from .noise with the switches held in spin phase 1 and chopper
 state A, because ngspice has no periodic noise analysis.
 
