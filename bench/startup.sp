@@ -1,18 +1,17 @@
 * startup.sp   settling of bias and common modes after a supply ramp
 *-----------------------------------------------------------------------------
-* vdd, vdd_core and the chip reference ramp from zero in 10 us. settle_us
-* counts from the start of the ramp until the plate current stays within 1 %
-* of its final value and both common modes (plates' sense nodes, amplifier
-* outputs) within 10 mV of theirs.
+* vdd_core ramps from zero in 2 us, vdd and the chip reference in 10 us.
+* settle_us counts from the start of the ramps until the plate current stays
+* within 1 % of its final value and both common modes (plates' sense nodes,
+* amplifier outputs) within 10 mV of theirs.
 
 .include common/cells.inc
 .include common/frame.inc
 
 .param t_end = 80u
 
-* supplies from zero and together, reset held until they are up
+* supplies from zero, reset held until they are up
 .param start  = 0
-.param t_core = 10u
 .param t_rstn = 12u
 vfield field    0 dc 0
 vdir   spin_dir 0 dc 0

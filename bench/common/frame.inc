@@ -9,8 +9,8 @@
 * front end at full supply does not converge. vdd_core is up in 2 us, before
 * vdd, so that the level shifters see defined inputs while vdd rises. With
 * both ramping together their latches resolved on their own near 1.7 V,
-* which stopped the transient with "timestep too small" whenever the time
-* step there was longer than 20 ns.
+* which stopped the transient with "timestep too small" (with 100 ns steps,
+* and at ss_3v0_m40c with 20 ns steps as well).
 * rst_n is released after 30 us,
 * when bias and common modes have settled (the startup bench gives 20 us),
 * and the first frame starts t0, on the third rising clock edge after that.
