@@ -187,8 +187,9 @@ below gives the outcome.
        +23.37 mT in reverse, so the part common to both directions moved
        from -0.29 mT to +0.33 mT, and the slope of the offset bench fell
        from 8.17 to 7.78 mV/mT. The chopper order does not hold 3 mV of
-       input offset within 200 uT, and the spur of 0.8 V costs 5 % of the
-       slope.
+       input offset within 200 uT. A chopper spur of about 0.8 V (0.27 V
+       per mV) may take the integrator out of its linear range and explain
+       the lower slope, which was not checked.
      - fail
    * - Test-mirror output nodes read between frames at ff_3v6_85c
      - The testmode bench at ff (commit d712875, a copy with the mirror's
@@ -196,8 +197,9 @@ below gives the outcome.
        frame without test current and in the reset between the two test
        frames, and within 1.1 mV of vcm while the current flows. Their
        largest excursions, at switching instants, are +151 and -93 mV, so
-       the idle mirror no longer rides to a rail and its charge at a frame
-       start stays below 0.5 fC. test_mode itself reads +12.8 % at ff.
+       the idle mirror no longer rides to a rail. On the 3 fF of estimated
+       wire load of each node the largest excursion is 0.45 fC. test_mode
+       itself reads +12.8 % at ff.
      - pass
    * - Plate source and sink across spin edges, a 46 us run with 2 ns steps
      - With bias and link making before they break, the plate current fell

@@ -40,16 +40,12 @@ in spice/. The table below lists them.
 
 ## 2. Results
 
-Each row of signoff/hall_afe.limits.toml is listed below with its limit,
-its figures on the schematic and whether it is met. Two runs made them, both
-of commit 45a7f72 on 2026-12-23, except where the table says otherwise.
-"CI" is `.ci/run` on a clean clone, which
-was started at 00:44 UTC and had not finished when the work stopped, so only
-the benches that it had finished are read from it. "sim" is `signoff sim` of
-one bench at one corner. A dash marks a corner not simulated. All figures
-are schematic-level. Nothing is drawn yet, so the gain and phase-margin
-rows, which the specification binds on extracted transistors, are met on the
-schematic only.
+Each row of signoff/hall_afe.limits.toml is listed below with its limit, its
+figure at each corner and whether it is met. The figures come from one run,
+"CI", which is `.ci/run` on a clean clone of commit 817ca14 on 2026-12-23,
+unless the Run column names another. All figures are from the schematic.
+Nothing is drawn yet, so the gain and phase-margin rows, which the
+specification binds on extracted transistors, are met on the schematic only.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_85c | Status | Run |
 |---|---|---|---|---|---|---|
@@ -58,20 +54,22 @@ schematic only.
 | pm_cm_amp | >= 45 deg | 61.3 | 67.2 | 54.1 | met on the schematic | CI |
 | pm_cm_bias | >= 45 deg | 92.5 | 92.2 | 92.7 | met on the schematic | CI |
 | startup | <= 50 us | 19.2 | 18.2 | 20.2 | met | CI |
-| slope_typical | 7.6 to 8.4 mV/mT, tt | 8.17 | | | met | CI |
-| slope | 6.5 to 10.5 mV/mT | 8.17 | 7.90 | 8.59 | met | CI at tt and ff; sim at ss, after 100 nF of decoupling was added to the bench supplies, since the CI run stopped there with "timestep too small" |
-| offset | +-200 uT | -22573 | - | -51427 | pending | CI |
-| offset_mismatch | +-200 uT, 10 samples | samples 1 to 3 saturate (slope near 0), sample 4 -212475 | - | | pending | CI, samples 1 to 4 of 10 |
-| ripple | <= 100 uT | 23.8 | - | - | met where run | sim ripple |
-| test_mode | +-10 % | +13.3 | - | +12.8 | pending | sim testmode |
-| power | <= 300 uW, tt | - | | | not yet run on 45a7f72 (229.8 uW on an earlier state) | - |
-| noise (stretch) | reported, uT rms | 2163 | 1803 | 2445 | estimate from .noise | sim noise |
-| offset_clean (project, stretch) | +-160 uT | - | - | - | not yet run on 45a7f72 (-21.0 mT on an earlier state) | - |
+| slope_typical | 7.6 to 8.4 mV/mT, tt | 8.18 | | | met | CI |
+| slope | 6.5 to 10.5 mV/mT | 8.18 | 7.91 | 8.59 | met | CI |
+| offset | +-200 uT | @OFF_TT@ | @OFF_SS@ | @OFF_FF@ | pending | CI |
+| offset_mismatch | +-200 uT, 10 samples | @MM_TT@ | @MM_SS@ | | pending | CI |
+| ripple | <= 100 uT | 19.4 | 111.9 | 39.3 | pending (ss) | CI |
+| test_mode | +-10 % | @TM_TT@ | @TM_SS@ | @TM_FF@ | pending | CI |
+| power | <= 300 uW, tt | 220.1 | | | met | CI |
+| noise (stretch) | reported, uT rms | 2163 | 1803 | 2445 | estimate from .noise | CI |
+| offset_clean (project, stretch) | +-160 uT | -22588 | -2350 | -51434 | not met, outside CI | `make records` of d712875 (doc/records/offset_clean.txt) |
 | model_agree, nonlinearity | +-3 %, <= 0.2 %FS | - | - | - | pending, not built | - |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | 0, 0, >= 0 ns, >= 0 ns, 0 | - | | | pending, not built | - |
 
+Each offset figure is the larger of the two spin directions, with its sign.
 The loop bench also gives the loop plateau, 1.11 at tt, 1.30 at ss and 0.98
-at ff against the plan's 3, and pm_reset_deg, 74.9, 75.4 and 74.6 degrees.
+at ff against the plan's 3, and pm_reset_deg, 74.9, 75.4 and 74.6 degrees
+(CI).
 
 ## 3. Use
 
@@ -111,20 +109,29 @@ estimate from .noise with the switches held in spin phase 1 and chopper
 state A, because ngspice has no periodic noise analysis.
 
 The table below gives the CPU time of each bench at tt_3v3_27c, measured with
-`signoff sim` while up to eight runs shared the machine's eight cores, so a
-run alone is faster.
+`signoff sim` of commit 548668c (startup of 5a26945) while up to eight runs
+shared the machine's eight cores, so a run alone is faster. Offset and
+testmode were measured on commit d712875, whose 100 ns step limit saved
+about 6 %.
 
 | Bench | Frames | CPU at tt |
 |---|---|---|
 | amp_ac | none (AC) | 3 s |
 | loop | none (AC) | 19 s |
 | noise | none (.noise) | 6 s |
-| startup | 80 us from the supply ramp | 213 s |
-| power | start-up and 1 | 229 s |
-| slope | start-up and 2 | 545 s |
-| offset, offset_clean | start-up and 3 | 688 s (offset_clean) |
-| testmode | start-up and 4 | 1004 s |
-| ripple | start-up and 5 | 1245 s |
+| startup | 80 us from the supply ramp | 187 s |
+| power | start-up and 1 | 208 s |
+| slope | start-up and 2 | 410 s |
+| offset | start-up and 3 | 620 s |
+| testmode | start-up and 4 | 838 s |
+| ripple | start-up and 5 | 978 s |
+
+A frame costs about 190 s of CPU at tt and 200 s at ss_3v0_m40c, against the plan's 90 s and 180 s, so the row frame_cpu stays in
+signoff/pending (doc/design_notes.md gives the profile). The whole CI run
+took @CI_MIN@ minutes on a clean clone (@CI_S@ s for `make test`). The 20
+mismatch runs of the offset bench, 3 frames each, cost about half of it, and
+the ripple and testmode runs, which `signoff` starts last, set its tail.
+offset_clean runs outside CI, by `make records`.
 
 The project's own tests (`tclsh tests/run_tests.tcl`) cover the two post
 scripts in tools/, which fit the ripple shift and pick the worst offset, with
@@ -137,4 +144,5 @@ offset resistor of 17.56 ohm).
 doc/design_review.rst keeps the findings of the plan reviews with the test or
 run that covers each, and the runs that the review asked for.
 doc/design_notes.md keeps each design failure met so far with its cause and
-fix. What is not met or not built yet stands in signoff/pending.
+fix, and doc/records/ the output of `make records`, failures too. What is not
+met or not built yet stands in signoff/pending.

@@ -25,7 +25,7 @@ Each failure met while designing the front end is kept here with its cause and i
 | With a time step limit above 20 ns the frame benches stopped with "timestep too small" at node vdd during the supply ramp (50, 100 and 200 ns tried, with 1 mohm, 1 ohm and 10 ohm supplies). | vdd and vdd_core ramped together, so the level shifters had no defined input and their latches resolved on their own as vdd passed about 1.7 V, faster than Newton could follow in a long step. | vdd_core reaches 1.2 V in 2 us, before vdd, in the frame benches and in the startup bench. The startup bench had kept both ramping together, and its run at ss_3v0_m40c then stopped the same way at 7.1 us with 20 ns steps (commit 548668c). |
 | With the ramp mended and a 100 ns step limit, the ripple bench at tt stopped with "timestep too small" 6 ns after a spin edge in its third or fourth frame, in four of six variants of the supply network and pivot threshold (copies of the ripple deck run to 240 us). | The same failure as the next row, which the longer steps made more frequent. | The step limit stays at 20 ns. The 100 ns limit had saved about 6 % of a frame. |
 | In the CI run of 0ed6962, 4 of 46 frame runs stopped with "timestep too small" 6 to 15 ns after a spin edge (ripple and offset at ss_3v0_m40c, offset samples 4 and 6 at tt), so the row ripple had no value at ss. | Not found in full. Every stop fell while the sequencer's bridge outputs ramped into the stdcell buffers, which the bridges drove as ideal sources. A failing deck stopped at the same instant with the default pivot threshold and with a 20 ns instead of a 1 ns co-simulation delay, so neither the pivot threshold nor the timing of the co-simulated edges is the cause. | Each bridge output reaches its buffer through 1 kohm and 5 fF, the output resistance and wire of a flop. Three of the failing decks, rerun with that change, ran to the end (offset at ss: -2.29 mT forward; offset sample 4 at tt: -212.7 mT, saturated as before; ripple at ss). |
-| A frame costs about 220 s of CPU at tt against 90 s (slope bench at tt, 488 s for the start-up and two frames with up to six other runs on the machine). | A frame takes 24,000 time points at 3.7 Newton iterations each and 2.2 to 2.6 ms an iteration, 56 % of it in the PSP model. About 200 points fall at each of the 68 spin edges, where the control path switches in two groups about 1 ns wide, the opening switches and then, 3 ns later, the closing ones. The control path holds 286 of the 464 MOS devices. Looser tolerances (reltol 1e-3, or trtol 15) save 20 to 60 % of the time points but move the first frame's output by 4.6 to 25 mV, and the KLU solver needs 20 % more iterations than it saves. | Open, see frame_cpu in signoff/pending. A lighter control path, with the two halves of each tgate switching together, is the next step, together with the cut in edge charge. |
+| A frame costs about 190 s of CPU at tt against 90 s (slope bench at tt, 410 s for the start-up and two frames at commit 548668c with up to seven other runs on the machine). | A frame takes 24,000 time points at 3.7 Newton iterations each and 2.2 to 2.6 ms an iteration, 56 % of it in the PSP model. About 200 points fall at each of the 68 spin edges, where the control path switches in two groups about 1 ns wide, the opening switches and then, 3 ns later, the closing ones. The control path holds 286 of the 464 MOS devices. Looser tolerances (reltol 1e-3, or trtol 15) save 20 to 60 % of the time points but move the first frame's output by 4.6 to 25 mV, and the KLU solver needs 20 % more iterations than it saves. | Open, see frame_cpu in signoff/pending. A lighter control path, with the two halves of each tgate switching together, is the next step, together with the cut in edge charge. |
 | The first frame's output moved by 5.8 mV (0.7 mT) between reltol 1e-4 and 3e-5 (copies of the slope deck at tt). | The output carries about -185 mV of spin-edge charge, and that charge depends on switch timing at the picosecond level, which the tolerance sets. | Open. The offset figures carry about 3 % of numerical uncertainty on the edge charge until the charge itself is cut. reltol stays at 1e-4, since 3e-5 costs 1.7 times the CPU. |
 
 ## 3. Circuit
@@ -41,3 +41,4 @@ Each failure met while designing the front end is kept here with its cause and i
 | At every spin edge the plate current fell to 0.4 uA and rose to 50 uA, and the source and sink nodes moved by 0.1 V (a 46 us run at tt with 2 ns steps, plate terminal currents read at the edges). | Bias and link of a pair made before they broke, as the plan asked, so for a few ns a pair had its bias switches and its link on together, which shorts the source to the sink past both plates. | Every switch now breaks before it makes. The source keeps its path because pair k+1 stays biased across the edge from phase k to k+1. |
 | With every switch breaking before it makes, the source rose to 2.9 V and the sink fell to 0.51 V at the spin edges. | The OR of two one-hot phases glitches low where one phase hands over to the next, and the fast-opening bias switch of the pair that stays biased followed the glitch. | Each pair's bias is held by a NOR latch of stdcells, set in its two phases and reset in the other two. The source then stays between 1.74 and 1.88 V and the sink between 1.43 and 1.61 V across the edges, and the plate A current between 25 and 69 uA (same run). |
 | The offset stays near 20 mT with its sign following the spin direction (slope and offset_clean at tt, and the 46 us run). Each of three spin edges out of four steps the output by about 3.4 mV, and the sense nodes jump by 14 mV differential and 21 mV common mode at the instant the old switches open. | Open. The pair that has just left the bias joins INN (INP in reverse), and its link and its junction switch close with the same delay, so the pair's A terminal can dump its charge into the sense node before the link has equalised it with the B terminal. The two gates of each tgate also switch at different times (one side of the skewed shifter is fast, the other slow), so the overlap charge of the 20 um and 31.5 um devices does not cancel. | Not fixed yet. The junction must close well after the link of the same pair, and each tgate's two gates must switch together. Both change spin_ctrl and its cells. |
+| The ripple bench at ss_3v0_m40c reads 111.9 uT against 100 (signoff sim of 548668c), where the landed CI run of 633dfe5 passed with the row off the pending list, so met at every corner. Its three rippled frames read 85.5, 93.4 and 108.6 uT above the clean frame, 98.7 uT constant and 13.2 uT of amplitude over the ripple phase. tt and ff read 19.4 and 39.3 uT. | Not traced. The constant part does not follow the ripple phase, so it is either ripple rectified by the switches at 3.0 V and -40 C or a drift between the clean frame 1 and the rippled frames 3 to 5, which the bench takes as ripple. The bench changes of this session (vdd_core first, pivot threshold, flop output resistance) moved it above the limit. | Open, see hall_afe:spec:ripple in signoff/pending. The ss deck run again without ripple tells the two causes apart. |
