@@ -56,10 +56,10 @@ specification binds on extracted transistors, are met on the schematic only.
 | startup | <= 50 us | 19.2 | 18.2 | 20.2 | met | CI |
 | slope_typical | 7.6 to 8.4 mV/mT, tt | 8.18 | | | met | CI |
 | slope | 6.5 to 10.5 mV/mT | 8.18 | 7.91 | 8.59 | met | CI |
-| offset | +-200 uT | @OFF_TT@ | @OFF_SS@ | @OFF_FF@ | pending | CI |
-| offset_mismatch | +-200 uT, 10 samples | @MM_TT@ | @MM_SS@ | | pending | CI |
+| offset | +-200 uT | -22659 | -2291 | -51369 | pending | CI |
+| offset_mismatch | +-200 uT, 10 samples | 6 of 10 saturate (slope near 0; sample 2 gives no value), the others -213, 88, 498 and 180 mT | 7 of 10 saturate, the others -185, 71 and 120 mT | | pending | CI |
 | ripple | <= 100 uT | 19.4 | 111.9 | 39.3 | pending (ss) | CI |
-| test_mode | +-10 % | @TM_TT@ | @TM_SS@ | @TM_FF@ | pending | CI |
+| test_mode | +-10 % | +13.2 | +15.2 | +12.9 | pending | CI |
 | power | <= 300 uW, tt | 220.1 | | | met | CI |
 | noise (stretch) | reported, uT rms | 2163 | 1803 | 2445 | estimate from .noise | CI |
 | offset_clean (project, stretch) | +-160 uT | -22588 | -2350 | -51434 | not met, outside CI | `make records` of d712875 (doc/records/offset_clean.txt) |
@@ -128,7 +128,7 @@ about 6 %.
 
 A frame costs about 190 s of CPU at tt and 200 s at ss_3v0_m40c, against the plan's 90 s and 180 s, so the row frame_cpu stays in
 signoff/pending (doc/design_notes.md gives the profile). The whole CI run
-took @CI_MIN@ minutes on a clean clone (@CI_S@ s for `make test`). The 20
+took 55 minutes on a clean clone (3256 s for `make test`). The 20
 mismatch runs of the offset bench, 3 frames each, cost about half of it, and
 the ripple and testmode runs, which `signoff` starts last, set its tail.
 offset_clean runs outside CI, by `make records`.

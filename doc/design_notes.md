@@ -24,7 +24,7 @@ Each failure met while designing the front end is kept here with its cause and i
 | A frame at ss_3v0_m40c cost 3.2 times the CPU of one at tt with the same number of time points (955 s against 298 s for the start-up and one frame, in copies of the slope deck run outside the sign-off tool). | At -40 C some diagonal entries of the circuit matrix fall below ngspice's pivot threshold of 1e-13. The sparse solver then reorders the matrix, the fill-in rose from 3,321 to 21,168 non-zeroes, and factorisation took 580 s of the 955. | The frame benches set `pivtol=1e-18`. The same deck then took 298 s at ss_3v0_m40c, and its first-frame output moved by 28 uV (3.5 uT). |
 | With a time step limit above 20 ns the frame benches stopped with "timestep too small" at node vdd during the supply ramp (50, 100 and 200 ns tried, with 1 mohm, 1 ohm and 10 ohm supplies). | vdd and vdd_core ramped together, so the level shifters had no defined input and their latches resolved on their own as vdd passed about 1.7 V, faster than Newton could follow in a long step. | vdd_core reaches 1.2 V in 2 us, before vdd, in the frame benches and in the startup bench. The startup bench had kept both ramping together, and its run at ss_3v0_m40c then stopped the same way at 7.1 us with 20 ns steps (commit 548668c). |
 | With the ramp mended and a 100 ns step limit, the ripple bench at tt stopped with "timestep too small" 6 ns after a spin edge in its third or fourth frame, in four of six variants of the supply network and pivot threshold (copies of the ripple deck run to 240 us). | The same failure as the next row, which the longer steps made more frequent. | The step limit stays at 20 ns. The 100 ns limit had saved about 6 % of a frame. |
-| In the CI run of 0ed6962, 4 of 46 frame runs stopped with "timestep too small" 6 to 15 ns after a spin edge (ripple and offset at ss_3v0_m40c, offset samples 4 and 6 at tt), so the row ripple had no value at ss. | Not found in full. Every stop fell while the sequencer's bridge outputs ramped into the stdcell buffers, which the bridges drove as ideal sources. A failing deck stopped at the same instant with the default pivot threshold and with a 20 ns instead of a 1 ns co-simulation delay, so neither the pivot threshold nor the timing of the co-simulated edges is the cause. | Each bridge output reaches its buffer through 1 kohm and 5 fF, the output resistance and wire of a flop. Three of the failing decks, rerun with that change, ran to the end (offset at ss: -2.29 mT forward; offset sample 4 at tt: -212.7 mT, saturated as before; ripple at ss). |
+| In the CI run of 0ed6962, 4 of 46 frame runs stopped with "timestep too small" 6 to 15 ns after a spin edge (ripple and offset at ss_3v0_m40c, offset samples 4 and 6 at tt), so the row ripple had no value at ss. | Not found in full. Every stop fell while the sequencer's bridge outputs ramped into the stdcell buffers, which the bridges drove as ideal sources. A failing deck stopped at the same instant with the default pivot threshold and with a 20 ns instead of a 1 ns co-simulation delay, so neither the pivot threshold nor the timing of the co-simulated edges is the cause. | Each bridge output reaches its buffer through 1 kohm and 5 fF, the output resistance and wire of a flop. Three of the failing decks, rerun with that change, ran to the end (offset at ss: -2.29 mT forward; offset sample 4 at tt: -212.7 mT, saturated as before; ripple at ss). In the CI run of 817ca14 no run stopped. |
 | A frame costs about 190 s of CPU at tt against 90 s (slope bench at tt, 410 s for the start-up and two frames at commit 548668c with up to seven other runs on the machine). | A frame takes 24,000 time points at 3.7 Newton iterations each and 2.2 to 2.6 ms an iteration, 56 % of it in the PSP model. About 200 points fall at each of the 68 spin edges, where the control path switches in two groups about 1 ns wide, the opening switches and then, 3 ns later, the closing ones. The control path holds 286 of the 464 MOS devices. Looser tolerances (reltol 1e-3, or trtol 15) save 20 to 60 % of the time points but move the first frame's output by 4.6 to 25 mV, and the KLU solver needs 20 % more iterations than it saves. | Open, see frame_cpu in signoff/pending. A lighter control path, with the two halves of each tgate switching together, is the next step, together with the cut in edge charge. |
 | The first frame's output moved by 5.8 mV (0.7 mT) between reltol 1e-4 and 3e-5 (copies of the slope deck at tt). | The output carries about -185 mV of spin-edge charge, and that charge depends on switch timing at the picosecond level, which the tolerance sets. | Open. The offset figures carry about 3 % of numerical uncertainty on the edge charge until the charge itself is cut. reltol stays at 1e-4, since 3e-5 costs 1.7 times the CPU. |
 
