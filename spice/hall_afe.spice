@@ -11,14 +11,13 @@
 
 * control, 1.2 V logic to vdd
 xctrl  vdd vss vdd_core ph1 ph2 ph3 ph4 hold rst chop test_sel test_pol
-+      b1 b1b b2 b2b b3 b3b b4 b4b l1 l1b l2 l2b l3 l3b l4 l4b
-+      j1 j1b j2 j2b j3 j3b j4 j4b rsth rsthb choph chophb tsel tselb tpol tpolb
++      b1 b1b b2 b2b b3 b3b b4 b4b j1 j1b j2 j2b j3 j3b j4 j4b
++      rsth rsthb choph chophb tsel tselb tpol tpolb
 +      spin_ctrl
 
 * plates' switches
 xspin  vdd vss pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn
-+      b1 b1b b2 b2b b3 b3b b4 b4b l1 l1b l2 l2b l3 l3b l4 l4b
-+      j1 j1b j2 j2b j3 j3b j4 j4b spin_matrix
++      b1 b1b b2 b2b b3 b3b b4 b4b j1 j1b j2 j2b j3 j3b j4 j4b spin_matrix
 
 * bias and references
 xbias  vdd vss iref src snk inp inn vcm iamp tbias plate_bias

@@ -4,11 +4,12 @@
 * Terminal pairs share a role in every phase: P1 = A1-B2, P2 = A2-B1,
 * P3 = A3-B4, P4 = A4-B3. In phase k the pairs k and k+1 take the bias
 * (source on the A side, sink on the B side), pair k+2 joins INP and pair
-* k+3 joins INN. bk is high when pair k is biased and lk when its link is on,
-* carrying the 18 uA that plate A passes to plate B. The two overlap at a
-* spin edge, so the source and sink never lose their path. The junction
-* switches see only the Hall current, and each pair's link error reaches
-* INP in one phase and INN in another, so spinning removes it.
+* k+3 joins INN. bk is high when pair k is biased. The link of pair k+2, which
+* carries the 18 uA that plate A passes to plate B, is on exactly then, so it
+* shares bk. Pair k+1 stays biased across the edge from phase k to k+1, so the
+* source and sink never lose their path. The junction switches see only the
+* Hall current, and each pair's link error reaches INP in one phase and INN in
+* another, so spinning removes it.
 *
 * A pair's node swings between the bias and the sense potential at its spin
 * edges, and the charge that this leaves on INP or INN is the difference of
@@ -16,7 +17,7 @@
 * dummy junction switches, held off, so that the two match.
 
 .subckt spin_matrix vdd vss pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn
-+ b1 b1b b2 b2b b3 b3b b4 b4b l1 l1b l2 l2b l3 l3b l4 l4b j1 j1b j2 j2b j3 j3b j4 j4b
++ b1 b1b b2 b2b b3 b3b b4 b4b j1 j1b j2 j2b j3 j3b j4 j4b
 
 * bias source, A side
 xsrc1  pa1 src  b1  b1b  vdd vss tgate
@@ -31,10 +32,10 @@ xsnk3  pb4 snk  b3  b3b  vdd vss tgate
 xsnk4  pb3 snk  b4  b4b  vdd vss tgate
 
 * links
-xlnk1  pa1 pb2  l1  l1b  vdd vss tgate
-xlnk2  pa2 pb1  l2  l2b  vdd vss tgate
-xlnk3  pa3 pb4  l3  l3b  vdd vss tgate
-xlnk4  pa4 pb3  l4  l4b  vdd vss tgate
+xlnk1  pa1 pb2  b3  b3b  vdd vss tgate
+xlnk2  pa2 pb1  b4  b4b  vdd vss tgate
+xlnk3  pa3 pb4  b1  b1b  vdd vss tgate
+xlnk4  pa4 pb3  b2  b2b  vdd vss tgate
 
 * junctions to INP: pair k in phase k-2
 xinp1  pa1 inp  j3  j3b  vdd vss tgate

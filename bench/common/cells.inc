@@ -19,5 +19,7 @@
 .include ../../build/xschem/test_mirror.spice
 .include ../../build/xschem/level_shift.spice
 .include ../../build/xschem/skew_shift.spice
-.include ../../build/xschem/switch_drive.spice
+.include ../../build/xschem/bias_latch.spice
+.include ../../build/xschem/junc_latch.spice
+.include ../../build/xschem/pair_drive.spice
 .include ../../build/xschem/vcm_gen.spice

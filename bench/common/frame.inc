@@ -22,10 +22,11 @@
 
 * At -40 C some diagonal entries of the matrix fall below the default pivot
 * threshold of 1e-13, and the reordering that follows multiplies the fill-in
-* by six and the CPU time of a frame at ss_3v0_m40c by three. The time step
-* stays at its default limit of 20 ns, because with 100 ns the ripple frames
-* stopped with "timestep too small" a few ns after a spin edge.
-.options method=gear reltol=1e-4 pivtol=1e-18
+* by six and the CPU time of a frame at ss_3v0_m40c by three. The benches
+* limit the time step to 50 ns. The trapezoidal rule takes 30 % fewer points
+* than gear at the spin edges, and its slope frames read within 1 mV of
+* gear's and within 0.01 mV of its own with a 20 ns limit.
+.options method=trap reltol=1e-4 pivtol=1e-18
 
 .param vdd      = 3.3
 .param vdd_core = 1.2

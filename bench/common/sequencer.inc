@@ -24,7 +24,9 @@ aseq   [d_clk d_rst_seen d_spin_dir d_test_en]
 
 * XSPICE starts every output at 0, which leaves the integrator without a DC
 * path at the operating point. rst and ph1 are held at their reset values
-* until the first clock edge, when Icarus has long since reset.
+* until the first clock edge, when Icarus has long since reset. The gates
+* are given 1 ps delays, because with the default of 1 ns ph1 changed 1 ns
+* after the other phases at every spin edge.
 apow   d_low d_clk d_low d_low d_power d_power_b seq_arm
 aprst  [d_rst d_power] d_rst_out seq_or
 aprph  [d_ph1 d_power] d_ph1_out seq_or
@@ -78,4 +80,4 @@ xbval  valid    a_valid    vdd_core vss sg13g2_buf_2
 .model seq_low   d_pulldown
 .model seq_tick  d_osc     cntl_array=[0 {vdd_core / 2}] freq_array=[100meg 1]
 .model seq_arm   d_dff     ic=1
-.model seq_or    d_or
+.model seq_or    d_or      rise_delay=1p fall_delay=1p

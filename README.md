@@ -22,7 +22,7 @@ equal to 5 mT so that the whole path can be checked without a magnet.
                                          B plate ──┘             INN ─ chopper ─ ota ─ SF ─ 2nd stage ─ outn
  vss ── NMOS cascode 0.9 x 36 uA + common-mode trim       integ_cap: C_INT, reset with offset storage
                                   test_mirror ±2.7 nA ─ INP, INN          cmfb ── vcm_gen
- hall_seq (1.2 V) ── stdcell decode ── skew_shift / level_shift ── switch_drive ── switch gates
+ hall_seq (1.2 V) ── bias_latch / junc_latch / skew_shift ── pair_drive ── switch gates,  level_shift ── chopper, test
 ```
 
 The cells are xschem schematics in xschem/ and the upper levels are SPICE
@@ -32,9 +32,9 @@ in spice/. The table below lists them.
 |---|---|---|
 | hall_afe | SPICE | top level, ports as in the architecture plus `hold` |
 | spin_matrix | SPICE | bias, link and junction switches of the twin plates, and dummy junctions on the B side |
-| spin_ctrl | SPICE | phase decode, bias latches, skewed shifters and gate drivers |
+| spin_ctrl | SPICE | bias and junction latches (1.2 V phases to vdd), reset shifter, gate drivers and level shifters |
 | amp | SPICE | input chopper, ota, folded chopper, cmfb and integ_cap |
-| plate_bias, tgate, ota, chopper, cmfb, integ_cap, test_mirror, level_shift, skew_shift, switch_drive, vcm_gen | xschem | leaf cells |
+| plate_bias, tgate, ota, chopper, cmfb, integ_cap, test_mirror, level_shift, skew_shift, bias_latch, junc_latch, pair_drive, vcm_gen | xschem | leaf cells |
 | hall_plate | Verilog-A | plate model with four sides and two diagonals, compiled by OpenVAF (the eight-resistor form is not built yet) |
 | hall_seq | SystemVerilog | 68-cycle phase sequencer, run in the benches through d_cosim and Icarus |
 
@@ -103,8 +103,8 @@ in 10 us, rst_n is released at 30 us and the first frame starts at 32.5 us,
 because the operating point of the whole circuit at full supply does not
 converge. Results are read at the fall of `valid`, in the hold cycle that
 follows the window. The frame benches set a pivot threshold of 1e-18, without
-which a frame at ss_3v0_m40c costs three times as much, and keep the time
-step limit at 20 ns. The noise figure is an
+which a frame at ss_3v0_m40c costs three times as much, and integrate with
+the trapezoidal rule and a 50 ns step limit. The noise figure is an
 estimate from .noise with the switches held in spin phase 1 and chopper
 state A, because ngspice has no periodic noise analysis.
 
