@@ -210,3 +210,18 @@ below gives the outcome.
        and the sink node between 1.43 and 1.61 V (above 0.98 V), so both
        stay in saturation. Checked at tt only.
      - pass at tt
+   * - Plate source and sink with the switch control rebuilt from
+       phase-driven latches (bias_latch, junc_latch, pair_drive), the
+       first 8 us of a frame at each corner in copies of the slope deck
+     - Across the spin edges of cycles 1 to 7 the source stays between
+       1.40 and 1.84 V and the sink between 1.09 and 1.60 V at tt, 1.48 to
+       1.66 V and 1.17 to 1.42 V at ss_3v0_m40c, and 1.59 to 2.02 V and
+       1.29 to 1.78 V at ff_3v6_85c. Every opening switch crosses its
+       threshold 0.57 to 0.64 ns before the first closing one at all three
+       corners. In the hold cycle, where the junctions are open and the
+       common-mode trim no longer senses the plates, the source rises to
+       2.51 V at tt (its cascode needs it below 2.53 V), 1.79 V at ss and
+       2.98 V at ff, and the sink to 2.30, 1.58 and 2.77 V. The saturation
+       limits were computed at tt only.
+     - pass at the spin edges; the hold cycle leaves 0.02 V at tt and is
+       listed in signoff/pending (hold_common_mode)

@@ -43,4 +43,4 @@ Each failure met while designing the front end is kept here with its cause and i
 | At every spin edge the plate current fell to 0.4 uA and rose to 50 uA, and the source and sink nodes moved by 0.1 V (a 46 us run at tt with 2 ns steps, plate terminal currents read at the edges). | Bias and link of a pair made before they broke, as the plan asked, so for a few ns a pair had its bias switches and its link on together, which shorts the source to the sink past both plates. | Every switch now breaks before it makes. The source keeps its path because pair k+1 stays biased across the edge from phase k to k+1. |
 | With every switch breaking before it makes, the source rose to 2.9 V and the sink fell to 0.51 V at the spin edges. | The OR of two one-hot phases glitches low where one phase hands over to the next, and the fast-opening bias switch of the pair that stays biased followed the glitch. | Each pair's bias is held by a NOR latch of stdcells, set in its two phases and reset in the other two. The source then stays between 1.74 and 1.88 V and the sink between 1.43 and 1.61 V across the edges, and the plate A current between 25 and 69 uA (same run). |
 | The offset stays near 20 mT with its sign following the spin direction (slope and offset_clean at tt, and the 46 us run). Each of three spin edges out of four steps the output by about 3.4 mV, and the sense nodes jump by 14 mV differential and 21 mV common mode at the instant the old switches open. | Open. The pair that has just left the bias joins INN (INP in reverse), and its link and its junction switch close with the same delay, so the pair's A terminal can dump its charge into the sense node before the link has equalised it with the B terminal. The two gates of each tgate also switch at different times (one side of the skewed shifter is fast, the other slow), so the overlap charge of the 20 um and 31.5 um devices does not cancel. | Not fixed yet. The junction must close well after the link of the same pair, and each tgate's two gates must switch together. Both change spin_ctrl and its cells. |
-| The ripple bench at ss_3v0_m40c reads 111.9 uT against 100 (signoff sim of 548668c), where the landed CI run of 633dfe5 passed with the row off the pending list, so met at every corner. Its three rippled frames read 85.5, 93.4 and 108.6 uT above the clean frame, 98.7 uT constant and 13.2 uT of amplitude over the ripple phase. tt and ff read 19.4 and 39.3 uT. | Not traced. The constant part does not follow the ripple phase, so it is either ripple rectified by the switches at 3.0 V and -40 C or a drift between the clean frame 1 and the rippled frames 3 to 5, which the bench takes as ripple. The bench changes of this session (vdd_core first, pivot threshold, flop output resistance) moved it above the limit. | Open, see hall_afe:spec:ripple in signoff/pending. The ss ripple deck of 548668c run again with the ripple set to 0 reads -2.6, -4.7 and -2.6 uT for frames 3 to 5, so there is no drift, and the constant is ripple rectified by the circuit at ss_3v0_m40c, a supply-rejection fault still to be found. |
+| The ripple bench at ss_3v0_m40c reads 111.9 uT against 100 (signoff sim of 548668c), where the landed CI run of 633dfe5 passed with the row off the pending list, so met at every corner. Its three rippled frames read 85.5, 93.4 and 108.6 uT above the clean frame, 98.7 uT constant and 13.2 uT of amplitude over the ripple phase. tt and ff read 19.4 and 39.3 uT. | Not traced. The constant part does not follow the ripple phase, so it is either ripple rectified by the switches at 3.0 V and -40 C or a drift between the clean frame 1 and the rippled frames 3 to 5, which the bench takes as ripple. The bench changes of this session (vdd_core first, pivot threshold, flop output resistance) moved it above the limit. | The ss ripple deck of 548668c run again with the ripple set to 0 reads -2.6, -4.7 and -2.6 uT for frames 3 to 5, so there is no drift, and the constant is ripple rectified by the circuit at ss_3v0_m40c. With the switch control rebuilt from phase-driven latches (eb2e0d9) the row reads 40.8, 14.4 and 43.6 uT at tt, ss and ff (signoff sim of each corner), so it is met. Which part of the old control path rectified the ripple was not traced. |
