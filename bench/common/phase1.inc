@@ -25,7 +25,7 @@ rlo    lo low 1k
 npa    pa1 pa2 pa3 pa4 0 plate
 npb    pb1 pb2 pb3 pb4 0 plate
 xspin  vdd 0 pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn
-+      high low high low low high low high low high low high high low high low
++      high low high low low high low high
 +      high low low high low high low high spin_matrix
 
 * bias, references, test mirror off

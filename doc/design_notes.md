@@ -25,7 +25,7 @@ Each failure met while designing the front end is kept here with its cause and i
 | With a time step limit above 20 ns the frame benches stopped with "timestep too small" at node vdd during the supply ramp (50, 100 and 200 ns tried, with 1 mohm, 1 ohm and 10 ohm supplies). | vdd and vdd_core ramped together, so the level shifters had no defined input and their latches resolved on their own as vdd passed about 1.7 V, faster than Newton could follow in a long step. | vdd_core reaches 1.2 V in 2 us, before vdd, in the frame benches and in the startup bench. The startup bench had kept both ramping together, and its run at ss_3v0_m40c then stopped the same way at 7.1 us with 20 ns steps (commit 548668c). |
 | With the ramp mended and a 100 ns step limit, the ripple bench at tt stopped with "timestep too small" 6 ns after a spin edge in its third or fourth frame, in four of six variants of the supply network and pivot threshold (copies of the ripple deck run to 240 us). | The same failure as the next row, which the longer steps made more frequent. | The step limit stays at 20 ns. The 100 ns limit had saved about 6 % of a frame. |
 | In the CI run of 0ed6962, 4 of 46 frame runs stopped with "timestep too small" 6 to 15 ns after a spin edge (ripple and offset at ss_3v0_m40c, offset samples 4 and 6 at tt), so the row ripple had no value at ss. | Not found in full. Every stop fell while the sequencer's bridge outputs ramped into the stdcell buffers, which the bridges drove as ideal sources. A failing deck stopped at the same instant with the default pivot threshold and with a 20 ns instead of a 1 ns co-simulation delay, so neither the pivot threshold nor the timing of the co-simulated edges is the cause. | Each bridge output reaches its buffer through 1 kohm and 5 fF, the output resistance and wire of a flop. Three of the failing decks, rerun with that change, ran to the end (offset at ss: -2.29 mT forward; offset sample 4 at tt: -212.7 mT, saturated as before; ripple at ss). In the CI run of 817ca14 no run stopped. |
-| A frame costs about 190 s of CPU at tt against 90 s (slope bench at tt, 410 s for the start-up and two frames at commit 548668c with up to seven other runs on the machine). | A frame takes 24,000 time points at 3.7 Newton iterations each and 2.2 to 2.6 ms an iteration, 56 % of it in the PSP model. About 200 points fall at each of the 68 spin edges, where the control path switches in two groups about 1 ns wide, the opening switches and then, 3 ns later, the closing ones. The control path holds 286 of the 464 MOS devices. Looser tolerances (reltol 1e-3, or trtol 15) save 20 to 60 % of the time points but move the first frame's output by 4.6 to 25 mV, and the KLU solver needs 20 % more iterations than it saves. | Open, see frame_cpu in signoff/pending. A lighter control path, with the two halves of each tgate switching together, is the next step, together with the cut in edge charge. |
+| A frame costs about 190 s of CPU at tt against 90 s (slope bench at tt, 410 s for the start-up and two frames at commit 548668c with up to seven other runs on the machine). | A frame takes 24,000 time points at 3.7 Newton iterations each and 2.2 to 2.6 ms an iteration, 56 % of it in the PSP model. About 200 points fall at each of the 68 spin edges, where the control path switches in two groups about 1 ns wide, the opening switches and then, 3 ns later, the closing ones. The control path holds 286 of the 464 MOS devices. Looser tolerances (reltol 1e-3, or trtol 15) save 20 to 60 % of the time points but move the first frame's output by 4.6 to 25 mV, and the KLU solver needs 20 % more iterations than it saves. | The control path was rebuilt and the frame benches moved to the trapezoidal rule, as the next two rows give: about 82 s a frame at tt. |
 | The first frame's output moved by 5.8 mV (0.7 mT) between reltol 1e-4 and 3e-5 (copies of the slope deck at tt). | The output carries about -185 mV of spin-edge charge, and that charge depends on switch timing at the picosecond level, which the tolerance sets. | Open. The offset figures carry about 3 % of numerical uncertainty on the edge charge until the charge itself is cut. reltol stays at 1e-4, since 3e-5 costs 1.7 times the CPU. |
 | A frame still took about 200 time points at each spin edge, in 10 to 30 ps steps across 6 ns (copies of the slope deck at tt, time points read per nanosecond). | A dozen gate edges followed each other at every spin edge: the stdcell buffers, the OR and NOR decode of the bias latches, the NAND of the junctions, skewed shifters whose two outputs moved about 2 ns apart, drivers that switched the two halves of a tgate at different times, and ph1, which the bench's XSPICE OR gates delayed by their default 1 ns behind the other phases. | The bias and junction latches are set and reset by the phases themselves (bias_latch and junc_latch, 6 and 8 transistors, no stdcell decode), each drives one pair_drive that switches both halves of its tgates from one node, the links share the bias drivers, and the bench's gates have 1 ps delays. Every switch that opens now moves at one instant and every switch that closes 0.57 to 0.64 ns later at all three corners, in about 110 points an edge, and the front end has 378 transistors instead of 464. The slope bench at tt took 234 s for the start-up and two frames against 455 s (signoff sim of the work tree, 2026-12-23). |
 | With gear integration a frame still cost about 110 s of CPU at tt. | Gear takes about 30 % more points than the trapezoidal rule at each spin edge, and a 50 ns step limit saved it nothing because it rejected more steps. | The frame benches use the trapezoidal rule with a 50 ns step limit: 170 s for the start-up (13 s) and two frames, about 79 s a frame, in a copy of the slope deck at tt. The slope reads 8.2067 mV/mT against gear's 8.2058 and the first frame's output is within 1.0 mV of gear's, while the trapezoidal rule with 20 and 50 ns limits agree within 0.01 mV. |
