@@ -42,7 +42,7 @@ in spice/. The table below lists them.
 
 Each row of signoff/hall_afe.limits.toml is listed below with its limit, its
 figure at each corner and whether it is met. The figures come from one run,
-"CI", which is `.ci/run` on a clean clone of commit 817ca14 on 2026-12-23,
+"CI", which is `.ci/run` on a clean clone of commit 43d20f8 on 2026-12-23,
 unless the Run column names another. All figures are from the schematic.
 Nothing is drawn yet, so the gain and phase-margin rows, which the
 specification binds on extracted transistors, are met on the schematic only.
@@ -53,23 +53,26 @@ specification binds on extracted transistors, are met on the schematic only.
 | pm_diff | >= 55 deg | 151.8 | 134.6 | 161.1 | met on the schematic | CI |
 | pm_cm_amp | >= 45 deg | 61.3 | 67.2 | 54.1 | met on the schematic | CI |
 | pm_cm_bias | >= 45 deg | 92.5 | 92.2 | 92.7 | met on the schematic | CI |
-| startup | <= 50 us | 19.2 | 18.2 | 20.2 | met | CI |
-| slope_typical | 7.6 to 8.4 mV/mT, tt | 8.18 | | | met | CI |
-| slope | 6.5 to 10.5 mV/mT | 8.18 | 7.91 | 8.59 | met | CI |
-| offset | +-200 uT | -22659 | -2291 | -51369 | pending | CI |
-| offset_mismatch | +-200 uT, 10 samples | 6 of 10 saturate (slope near 0; sample 2 gives no value), the others -213, 88, 498 and 180 mT | 7 of 10 saturate, the others -185, 71 and 120 mT | | pending | CI |
-| ripple | <= 100 uT | 19.4 | 111.9 | 39.3 | pending (ss) | CI |
-| test_mode | +-10 % | +13.2 | +15.2 | +12.9 | pending | CI |
-| power | <= 300 uW, tt | 220.1 | | | met | CI |
+| startup | <= 50 us | 19.2 | 19.2 | 20.2 | met | CI |
+| slope_typical | 7.6 to 8.4 mV/mT, tt | 8.21 | | | met | CI |
+| slope | 6.5 to 10.5 mV/mT | 8.21 | 7.96 | 8.61 | met | CI |
+| offset | +-200 uT | -20402 | +3311 | -38434 | pending | CI |
+| offset_mismatch | +-200 uT, 10 samples | 5 of 10 saturate (slope near 0), the others -213, -65, +250, +74 and +169 mT | 4 of 10 saturate, 2 stop with "timestep too small" at vdd, the others -157, -78, +194 and +81 mT | | pending | CI |
+| ripple | <= 100 uT | 23.9 | 20.1 | 41.3 | met | CI |
+| test_mode | +-10 % | +12.6 | +13.3 | +12.2 | pending | CI |
+| power | <= 300 uW, tt | 219.7 | | | met | CI |
 | noise (stretch) | reported, uT rms | 2163 | 1803 | 2445 | estimate from .noise | CI |
-| offset_clean (project, stretch) | +-160 uT | -22588 | -2350 | -51434 | not met, outside CI | `make records` of d712875 (doc/records/offset_clean.txt) |
+| offset_clean (project, stretch) | +-160 uT | -22588 | -2350 | -51434 | not met, outside CI | `make records` of d712875 (doc/records/offset_clean.txt), before the switch control was rebuilt |
 | model_agree, nonlinearity | +-3 %, <= 0.2 %FS | - | - | - | pending, not built | - |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | 0, 0, >= 0 ns, >= 0 ns, 0 | - | | | pending, not built | - |
 
 Each offset figure is the larger of the two spin directions, with its sign.
-The loop bench also gives the loop plateau, 1.11 at tt, 1.30 at ss and 0.98
-at ff against the plan's 3, and pm_reset_deg, 74.9, 75.4 and 74.6 degrees
-(CI).
+The forward and reverse offsets are -20.40 and +20.40 mT at tt, -3.30 and
++3.31 mT at ss and -38.43 and +38.43 mT at ff, so nearly all of the offset
+follows the spin direction. Each mismatch figure is the larger of the two
+directions of its sample. The loop bench also gives the loop plateau, 1.11 at
+tt, 1.30 at ss and 0.98 at ff against the plan's 3, and pm_reset_deg, 74.9,
+75.4 and 74.6 degrees (CI).
 
 ## 3. Use
 
@@ -109,29 +112,33 @@ estimate from .noise with the switches held in spin phase 1 and chopper
 state A, because ngspice has no periodic noise analysis.
 
 The table below gives the CPU time of each bench at tt_3v3_27c, measured with
-`signoff sim` of commit 548668c (startup of 5a26945) while up to eight runs
-shared the machine's eight cores, so a run alone is faster. Offset and
-testmode were measured on commit d712875, whose 100 ns step limit saved
-about 6 %.
+`signoff sim` on 2026-12-23 while other runs shared the machine's eight
+cores (the number of runs in the Load column), so a run alone is faster.
+Commit eb2e0d9 has the undamped trapezoidal rule and 43d20f8 adds xmu = 0.45.
+The AC benches were measured on commit 548668c, whose amplifier and plates
+they share.
 
-| Bench | Frames | CPU at tt |
-|---|---|---|
-| amp_ac | none (AC) | 3 s |
-| loop | none (AC) | 19 s |
-| noise | none (.noise) | 6 s |
-| startup | 80 us from the supply ramp | 187 s |
-| power | start-up and 1 | 208 s |
-| slope | start-up and 2 | 410 s |
-| offset | start-up and 3 | 620 s |
-| testmode | start-up and 4 | 838 s |
-| ripple | start-up and 5 | 978 s |
+| Bench | Frames | CPU at tt | Commit | Load |
+|---|---|---|---|---|
+| amp_ac | none (AC) | 3 s | 548668c | up to 8 |
+| loop | none (AC) | 19 s | 548668c | up to 8 |
+| noise | none (.noise) | 6 s | 548668c | up to 8 |
+| startup | 80 us from the supply ramp | 93 s | 43d20f8 | 5 |
+| power | start-up and 1 | 98 s | 43d20f8 | 5 |
+| slope | start-up and 2 | 177 s | eb2e0d9 | 1 |
+| slope | start-up and 2 | 204 s | 43d20f8 | 5 |
+| offset | start-up and 3 | 289 s | eb2e0d9 | 7 |
+| testmode | start-up and 4 | 388 s | eb2e0d9 | 7 |
+| ripple | start-up and 5 | 485 s | eb2e0d9 | 6 |
 
-A frame costs about 190 s of CPU at tt and 200 s at ss_3v0_m40c, against the plan's 90 s and 180 s, so the row frame_cpu stays in
-signoff/pending (doc/design_notes.md gives the profile). The whole CI run
-took 55 minutes on a clean clone (3256 s for `make test`). The 20
-mismatch runs of the offset bench, 3 frames each, cost about half of it, and
-the ripple and testmode runs, which `signoff` starts last, set its tail.
-offset_clean runs outside CI, by `make records`.
+The start-up alone costs 13 s, so a frame costs about 82 s of CPU at tt
+(the slope bench alone) and about 85 s at ss_3v0_m40c (185 s for its slope
+bench with six other runs), within the plan's 90 s and 180 s. Under the load
+of a CI run a frame at tt costs 94 to 96 s (the testmode, ripple and loaded
+slope runs above). The whole CI run took 26 minutes on a clean clone of
+43d20f8 (1575 s for `make test`, of which 1573 s for the sign-off's spec
+check). The 20 mismatch runs of the offset bench, 3 frames each, cost most
+of it. offset_clean runs outside CI, by `make records`.
 
 The project's own tests (`tclsh tests/run_tests.tcl`) cover the two post
 scripts in tools/, which fit the ripple shift and pick the worst offset, with
