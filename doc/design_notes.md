@@ -31,7 +31,7 @@ Each failure met while designing the front end is kept here with its cause and i
 | With gear integration a frame still cost about 110 s of CPU at tt. | Gear takes about 30 % more points than the trapezoidal rule at each spin edge, and a 50 ns step limit saved it nothing because it rejected more steps. | The frame benches use the trapezoidal rule with a 50 ns step limit: 170 s for the start-up (13 s) and two frames, about 79 s a frame, in a copy of the slope deck at tt. The slope reads 8.2067 mV/mT against gear's 8.2058 and the first frame's output is within 1.0 mV of gear's, while the trapezoidal rule with 20 and 50 ns limits agree within 0.01 mV. |
 | In the CI run of 4454af9 the loop and noise benches gave no value ("Too many parameters for subcircuit type spin_matrix"). | Their fixture (bench/common/phase1.inc) still passed the link enables that spin_matrix no longer has. | The fixture passes the bias and junction enables only. The benches had not been run after the change of ports, only the frame benches. |
 | In the same CI run one mismatch run (sample 5 at ss_3v0_m40c) stopped with "timestep too small" at node vdd, 3.8 us into its first frame. | The undamped trapezoidal rule rang on the 100 ps time constant of the bench's supply (1 mohm and 100 nF) once steps near 30 ns followed a fast event. A supply through 1 ohm or a 1 ohm series resistance in the decoupling cured it, but changed the first steps of the supply ramp, and the sequencer's co-simulation, which cannot step back, then reported a time reversal at 7 ns or 52 ns (a 10 MHz arm tick did not help). | xmu = 0.45, a slight damping of the trapezoidal rule. The failing deck and its first 36.5 us run to the end with xmu at 0.45, 0.4 and 0.3, and the slope at tt reads 8.2052 mV/mT against 8.2067 undamped. |
-| In the CI run of 43d20f8, with xmu = 0.45, two other mismatch runs at ss_3v0_m40c stopped with "timestep too small" at vdd: sample 10 at 0.86 us, in the supply ramp, and sample 3 at 104 us. | Not found. Stronger damping (xmu 0.3 and 0.2) moves sample 3's stop to 172 us, so the damping of the supply's time constant is not the whole cause. | Open, see trap_stops in signoff/pending. The other 18 mismatch runs and every nominal run ended, and CI ends SIGNOFF OPEN with both runs under the pending row offset_mismatch. |
+| In the CI run of 43d20f8, with xmu = 0.45, two other mismatch runs at ss_3v0_m40c stopped with "timestep too small" at vdd: sample 10 at 0.86 us, in the supply ramp, and sample 3 at 104 us. | Not found. Stronger damping (xmu 0.3 and 0.2) moves sample 3's stop to 172 us, so the damping of the supply's time constant is not the whole cause. | Open, see trap_stops in signoff/pending. Both decks run to the end with gear at 20 and 50 ns step limits, which cost about 110 s a frame. The other 18 mismatch runs and every nominal run ended, and CI ends SIGNOFF OPEN with both runs under the pending row offset_mismatch. |
 
 ## 3. Circuit
 
