@@ -9,10 +9,9 @@
 * bias of pair k, in phases k-1 and k
 * Each latch is set by the phases of its pair and reset by the other two,
 * straight from the 1.2 V phases, so the gap where one phase hands over to
-* the next leaves it unchanged. Every latch opens its switches as soon as the
-* new phase arrives and closes them about 0.6 ns later, so the switches that
-* open and the ones that close each move together, and a pair's bias and
-* link are never on at once.
+* the next leaves it unchanged. A latch that is reset opens its switches as
+* soon as the new phase arrives, and one that is set closes its switches
+* about 0.6 ns later, so a pair's bias and link are never on at once.
 xlb1    vdd vss ph4 ph1 ph2 ph3 bias1 bias_latch
 xlb2    vdd vss ph1 ph2 ph3 ph4 bias2 bias_latch
 xlb3    vdd vss ph2 ph3 ph4 ph1 bias3 bias_latch
@@ -25,7 +24,7 @@ xlj2    vdd vss ph2 hold_b ph1 ph3 ph4 hold junc2 junc_latch
 xlj3    vdd vss ph3 hold_b ph2 ph4 ph1 hold junc3 junc_latch
 xlj4    vdd vss ph4 hold_b ph3 ph1 ph2 hold junc4 junc_latch
 
-* reset, delayed by a buffer to open together with the junctions at hold
+* reset switch
 xrstd   rst_d    rst vdd_core vss sg13g2_buf_2
 xrst    rst_n    rst_d vdd_core vss sg13g2_inv_1
 xsr     vdd vss vdd_core rst_n ron roff_n skew_shift

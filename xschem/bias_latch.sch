@@ -20,9 +20,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=MP2 l=1.5u w=0.7u ng=1 m=1 mo
 N 1020 -330 1020 -360 {lab=vdd}
 C {lab_pin.sym} 1020 -360 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 1020 -300 0 1 {name=l4 lab=vdd}
-T {weak and long: on rises about 0.6 ns
-after off falls, so every switch
-breaks before the next one makes} 1060 -400 0 0 0.2 0.2 {}
+T {weak and long: on rises slowly, so the
+switches it closes follow the ones
+that open by about 0.6 ns} 1060 -400 0 0 0.2 0.2 {}
 N 380 -300 340 -300 {lab=on}
 N 340 -300 340 -220 {lab=on}
 N 340 -220 960 -220 {lab=on}

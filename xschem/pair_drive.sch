@@ -29,7 +29,7 @@ C {lab_pin.sym} 820 -340 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 820 -60 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 820 -280 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 820 -120 0 1 {name=l4 lab=vss}
-T {PMOS halves of three tgates,
+T {PMOS halves of up to three tgates,
 one stage, so enb leads en
 by the small inverter only} 860 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 120 0 0 {name=MCP l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 820 60 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 820 340 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 820 120 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 820 280 0 1 {name=l12 lab=vss}
-T {NMOS halves of three tgates,
+T {NMOS halves of up to three tgates,
 about 0.3 ns edges} 860 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 -170 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 1000 -140 0 1 {name=l13 lab=vss}

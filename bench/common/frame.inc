@@ -25,9 +25,10 @@
 * by six and the CPU time of a frame at ss_3v0_m40c by three. The benches
 * limit the time step to 50 ns. The trapezoidal rule takes 30 % fewer points
 * than gear at the spin edges, and its slope frames read within 1 mV of
-* gear's and within 0.01 mV of its own with a 20 ns limit. xmu = 0.45 damps
-* the rule slightly: undamped, it rang on the 100 ps time constant of the
-* supply decoupling, and a mismatch run at ss_3v0_m40c stopped at vdd.
+* gear's and within 0.01 mV of its own with a 20 ns limit (undamped). xmu =
+* 0.45 damps the rule slightly, which let a mismatch run at ss_3v0_m40c that
+* had stopped at vdd run to the end. Two other mismatch runs at ss still stop
+* there (trap_stops in signoff/pending).
 .options method=trap reltol=1e-4 pivtol=1e-18 xmu=0.45
 
 .param vdd      = 3.3
