@@ -42,7 +42,7 @@ in spice/. The table below lists them.
 
 Each row of signoff/hall_afe.limits.toml is listed below with its limit, its
 figure at each corner and whether it is met. The figures come from one run,
-"CI", which is `.ci/run` on a clean clone of commit 43d20f8 on 2026-12-23,
+"CI", which is `.ci/run` on a clean clone of commit c4a7a2e on 2026-12-23,
 unless the Run column names another. All figures are from the schematic.
 Nothing is drawn yet, so the gain and phase-margin rows, which the
 specification binds on extracted transistors, are met on the schematic only.
@@ -135,9 +135,9 @@ The start-up alone costs 13 s, so a frame costs about 82 s of CPU at tt
 (the slope bench alone) and about 85 s at ss_3v0_m40c (185 s for its slope
 bench with six other runs), within the plan's 90 s and 180 s. Under the load
 of a CI run a frame at tt costs 94 to 96 s (the testmode, ripple and loaded
-slope runs above). The whole CI run took 26 minutes on a clean clone of
-43d20f8 (1575 s for `make test`, of which 1573 s for the sign-off's spec
-check). The 20 mismatch runs of the offset bench, 3 frames each, cost most
+slope runs above). The whole CI run took 21 minutes on a clean clone of
+c4a7a2e (1277 s for `make test`), and 26 minutes on one of 43d20f8, whose
+circuit and benches are the same. The 20 mismatch runs of the offset bench, 3 frames each, cost most
 of it. offset_clean runs outside CI, by `make records`.
 
 The project's own tests (`tclsh tests/run_tests.tcl`) cover the two post
