@@ -30,7 +30,8 @@ iprb   0 snkb dc 0 ac 0
 
 * The integrating configuration has no DC path around the amplifier, and the
 * plate offset would drive it to a rail. These resistors hold its operating
-* point near the reset one. They act below 25 kHz, far under every crossing.
+* point near the reset one. They act below about 40 kHz (1 Mohm with the
+* 4 pF of C_INT), far under every crossing.
 rfbn   outn inp 1meg
 rfbp   outp inn 1meg
 
@@ -44,8 +45,12 @@ set num_threads=1
 * transient, too short for vcm and the trim loop. Go straight to a 50 us one.
 optran 0 0 0 100n 50u 0
 
-* Each margin is read where the loop gain last falls through unity, and stays
-* 0, which fails its row, if it never does.
+* Each margin is read from the unwrapped phase where the loop gain last falls
+* through unity above fmin, and stays 0, which fails its row, where the loop
+* does not cross there. For the integrating differential loop fmin is ten
+* times the 40 kHz corner that the bench's DC path (1 Mohm) makes with C_INT
+* (4 pF), so that a crossing made by the bench's own resistors is never read;
+* the other loops have a DC gain of their own, and fmin is 0 for them.
 
 * differential loop in reset
 alter vprp acmag = 1
@@ -67,14 +72,74 @@ alter iprp acmag = 0
 alter iprn acmag = 0
 alter iprn acphase = 0
 let t = -1 / (1 - 1 / (2 * (ac1.i1 * v2 - ac1.v1 * i2) + ac1.v1 + i2))
+let fmin = 0
 let tmag = mag(t)
-let tph = 180 / pi * ph(t)
+let tph = 180 / pi * cph(t)
 let pm_reset_deg = 0
 let k = length(tmag) - 1
 while k > 0
-  if tmag[k - 1] >= 1 and tmag[k] < 1
+  if real(frequency[k - 1]) >= fmin and tmag[k - 1] >= 1 and tmag[k] < 1
     let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
     let pm_reset_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
+    let k = 0
+  else
+    let k = k - 1
+  end
+end
+
+* amplifier common-mode loop in reset, its outputs on the inputs and C_INT's
+* bottom plates on vcm
+alter vprp acmag = 1
+alter vprn acmag = 1
+ac dec 15 1k 1g
+let v1 = (v(drvp) + v(drvn)) / 2
+let i1 = (vprp#branch + vprn#branch) / 2
+alter vprp acmag = 0
+alter vprn acmag = 0
+alter iprp acmag = 1
+alter iprn acmag = 1
+ac dec 15 1k 1g
+let v2 = (v(drvp) + v(drvn)) / 2
+let i2 = (vprp#branch + vprn#branch) / 2
+alter iprp acmag = 0
+alter iprn acmag = 0
+let t = -1 / (1 - 1 / (2 * (ac3.i1 * v2 - ac3.v1 * i2) + ac3.v1 + i2))
+let fmin = 0
+let tmag = mag(t)
+let tph = 180 / pi * cph(t)
+let pm_cm_amp_reset_deg = 0
+let k = length(tmag) - 1
+while k > 0
+  if real(frequency[k - 1]) >= fmin and tmag[k - 1] >= 1 and tmag[k] < 1
+    let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
+    let pm_cm_amp_reset_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
+    let k = 0
+  else
+    let k = k - 1
+  end
+end
+
+* plate-bias common-mode loop in reset
+alter vprb acmag = 1
+ac dec 15 1k 1g
+let v1 = v(snkb)
+let i1 = vprb#branch
+alter vprb acmag = 0
+alter iprb acmag = 1
+ac dec 15 1k 1g
+let v2 = v(snkb)
+let i2 = vprb#branch
+alter iprb acmag = 0
+let t = -1 / (1 - 1 / (2 * (ac5.i1 * v2 - ac5.v1 * i2) + ac5.v1 + i2))
+let fmin = 0
+let tmag = mag(t)
+let tph = 180 / pi * cph(t)
+let pm_cm_bias_reset_deg = 0
+let k = length(tmag) - 1
+while k > 0
+  if real(frequency[k - 1]) >= fmin and tmag[k - 1] >= 1 and tmag[k] < 1
+    let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
+    let pm_cm_bias_reset_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
     let k = 0
   else
     let k = k - 1
@@ -106,13 +171,14 @@ let i2 = (vprp#branch - vprn#branch) / 2
 alter iprp acmag = 0
 alter iprn acmag = 0
 alter iprn acphase = 0
-let t = -1 / (1 - 1 / (2 * (ac3.i1 * v2 - ac3.v1 * i2) + ac3.v1 + i2))
+let t = -1 / (1 - 1 / (2 * (ac7.i1 * v2 - ac7.v1 * i2) + ac7.v1 + i2))
+let fmin = 10 / (2 * pi * 1meg * 4p)
 let tmag = mag(t)
-let tph = 180 / pi * ph(t)
+let tph = 180 / pi * cph(t)
 let pm_diff_deg = 0
 let k = length(tmag) - 1
 while k > 0
-  if tmag[k - 1] >= 1 and tmag[k] < 1
+  if real(frequency[k - 1]) >= fmin and tmag[k - 1] >= 1 and tmag[k] < 1
     let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
     let pm_diff_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
     let k = 0
@@ -121,7 +187,7 @@ while k > 0
   end
 end
 
-* plateau as measured, the largest loop gain above the 25 kHz corner of the
+* plateau as measured, the largest loop gain above five times the 40 kHz corner of the
 * bench's DC feedback
 let plateau = vecmax(tmag * (real(frequency) ge 200k))
 
@@ -140,13 +206,14 @@ let v2 = (v(drvp) + v(drvn)) / 2
 let i2 = (vprp#branch + vprn#branch) / 2
 alter iprp acmag = 0
 alter iprn acmag = 0
-let t = -1 / (1 - 1 / (2 * (ac5.i1 * v2 - ac5.v1 * i2) + ac5.v1 + i2))
+let t = -1 / (1 - 1 / (2 * (ac9.i1 * v2 - ac9.v1 * i2) + ac9.v1 + i2))
+let fmin = 0
 let tmag = mag(t)
-let tph = 180 / pi * ph(t)
+let tph = 180 / pi * cph(t)
 let pm_cm_amp_deg = 0
 let k = length(tmag) - 1
 while k > 0
-  if tmag[k - 1] >= 1 and tmag[k] < 1
+  if real(frequency[k - 1]) >= fmin and tmag[k - 1] >= 1 and tmag[k] < 1
     let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
     let pm_cm_amp_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
     let k = 0
@@ -166,13 +233,14 @@ ac dec 15 1k 1g
 let v2 = v(snkb)
 let i2 = vprb#branch
 alter iprb acmag = 0
-let t = -1 / (1 - 1 / (2 * (ac7.i1 * v2 - ac7.v1 * i2) + ac7.v1 + i2))
+let t = -1 / (1 - 1 / (2 * (ac11.i1 * v2 - ac11.v1 * i2) + ac11.v1 + i2))
+let fmin = 0
 let tmag = mag(t)
-let tph = 180 / pi * ph(t)
+let tph = 180 / pi * cph(t)
 let pm_cm_bias_deg = 0
 let k = length(tmag) - 1
 while k > 0
-  if tmag[k - 1] >= 1 and tmag[k] < 1
+  if real(frequency[k - 1]) >= fmin and tmag[k - 1] >= 1 and tmag[k] < 1
     let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
     let pm_cm_bias_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
     let k = 0
@@ -182,11 +250,14 @@ while k > 0
 end
 
 setplot new
-let pm_diff_deg    = ac4.pm_diff_deg
-let pm_cm_amp_deg  = ac6.pm_cm_amp_deg
-let pm_cm_bias_deg = ac8.pm_cm_bias_deg
-let plateau        = ac4.plateau
-let pm_reset_deg   = ac2.pm_reset_deg
+let pm_diff_deg          = ac8.pm_diff_deg
+let pm_cm_amp_deg        = ac10.pm_cm_amp_deg
+let pm_cm_bias_deg       = ac12.pm_cm_bias_deg
+let plateau              = ac8.plateau
+let pm_reset_deg         = ac2.pm_reset_deg
+let pm_cm_amp_reset_deg  = ac4.pm_cm_amp_reset_deg
+let pm_cm_bias_reset_deg = ac6.pm_cm_bias_reset_deg
 print pm_diff_deg pm_cm_amp_deg pm_cm_bias_deg plateau pm_reset_deg
+print pm_cm_amp_reset_deg pm_cm_bias_reset_deg
 .endc
 .end

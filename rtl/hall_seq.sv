@@ -94,16 +94,24 @@ module hall_seq (
         else if (cycle_next == 7'(POLARITY_SET))
             test_pol <= test_frame && test_previous && !test_pol;
 
-    // Spin phase, one cycle ahead
+    // Spin phase, one cycle ahead. The spin runs in the frame's direction
+    // while the chopper is in state A and against it in state B, so the
+    // charge that every spin edge leaves on INP and INN, whose sign follows
+    // the direction of the step, is demodulated with alternating sign and
+    // cancels over the window (32 forward and 32 reverse edges in it,
+    // counting its first, each between neighbouring phases).
     logic [3:0] phase_next;
+    logic       reverse_next;
+
+    assign reverse_next = direction ^ cycle_next[3];
 
     always_ff @(posedge clk or negedge reset_released)
         if (!reset_released) phase_next <= 4'b0001;
         else case (cycle_next[1:0])
             2'd0:    phase_next <= 4'b0001;
-            2'd1:    phase_next <= direction ? 4'b1000 : 4'b0010;
+            2'd1:    phase_next <= reverse_next ? 4'b1000 : 4'b0010;
             2'd2:    phase_next <= 4'b0100;
-            default: phase_next <= direction ? 4'b0010 : 4'b1000;
+            default: phase_next <= reverse_next ? 4'b0010 : 4'b1000;
         endcase
 
     // Falling-edge outputs

@@ -29,7 +29,11 @@
 * 0.45 damps the rule slightly, which let a mismatch run at ss_3v0_m40c that
 * had stopped at vdd run to the end. Two other mismatch runs at ss still stop
 * there (trap_stops in signoff/pending).
-.options method=trap reltol=1e-4 pivtol=1e-18 xmu=0.45
+* rshunt puts 1 pS from every node to ground. While the supplies ramp at
+* -40 C, nodes of the switch control are held by leakage alone, and a
+* mismatch run at ss_3v0_m40c stopped with "timestep too small" at 0.86 us
+* without it. On INP and INN it draws about 1.5 pA each, common mode.
+.options method=trap reltol=1e-4 pivtol=1e-18 xmu=0.45 rshunt=1e12
 
 .param vdd      = 3.3
 .param vdd_core = 1.2
