@@ -16,13 +16,15 @@ xctrl  vdd vss vdd_core ph1 ph2 ph3 ph4 hold rst chop test_sel test_pol
 +      spin_ctrl
 
 * plates' switches
-xspin  vdd vss pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn
+xspin  vdd vss pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn tinp tinn
 +      b1 b1b b2 b2b b3 b3b b4 b4b j1 j1b j2 j2b j3 j3b j4 j4b spin_matrix
 
 * bias and references
 xbias  vdd vss iref src snk inp inn vcm iamp tbias plate_bias
 xvcm   vdd vss vcm vcm_gen
-xtest  vdd vss tbias inp inn vcm tsel tselb tpol tpolb test_mirror
+* The mirror's inp and inn outputs feed the test switches of the spin
+* matrix (tinp, tinn), which join them to the pairs on INP and INN.
+xtest  vdd vss tbias tinp tinn vcm tsel tselb tpol tpolb test_mirror
 
 * integrator
 * A positive field drives Hall current out of INP, so INP goes to the

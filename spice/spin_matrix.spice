@@ -14,10 +14,16 @@
 * A pair's node swings between the bias and the sense potential at its spin
 * edges, and the charge that this leaves on INP or INN is the difference of
 * the A and B terminal capacitances times the swing. The B terminals carry
-* dummy junction switches, held off, so that the two match.
+* the test switches, the same tgates as the junctions and driven by the same
+* gates, so that the two match.
+* The Hall current of a sense pair divides between the plates' port
+* conductance and the junction switch, 1/(1 + R_on G_D). The test switches
+* join the test mirror's outputs (tinp, tinn) to the B terminal of the pair
+* that is on INP or INN, so that the test current leaves through the same
+* link and junction switch and sees the same divider.
 
 .subckt spin_matrix vdd vss pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn
-+ b1 b1b b2 b2b b3 b3b b4 b4b j1 j1b j2 j2b j3 j3b j4 j4b
++ tinp tinn b1 b1b b2 b2b b3 b3b b4 b4b j1 j1b j2 j2b j3 j3b j4 j4b
 
 * bias source, A side
 xsrc1  pa1 src  b1  b1b  vdd vss tgate
@@ -49,14 +55,14 @@ xinn2  pa2 inn  j3  j3b  vdd vss tgate
 xinn3  pa3 inn  j4  j4b  vdd vss tgate
 xinn4  pa4 inn  j1  j1b  vdd vss tgate
 
-* dummy junctions on the B side, never switched
-xdmp1  pb2 inp  vss vdd  vdd vss tgate
-xdmn1  pb2 inn  vss vdd  vdd vss tgate
-xdmp2  pb1 inp  vss vdd  vdd vss tgate
-xdmn2  pb1 inn  vss vdd  vdd vss tgate
-xdmp3  pb4 inp  vss vdd  vdd vss tgate
-xdmn3  pb4 inn  vss vdd  vdd vss tgate
-xdmp4  pb3 inp  vss vdd  vdd vss tgate
-xdmn4  pb3 inn  vss vdd  vdd vss tgate
+* test switches on the B side: the test current into the pair on INP or INN
+xtsp1  pb2 tinp j3  j3b  vdd vss tgate
+xtsn1  pb2 tinn j2  j2b  vdd vss tgate
+xtsp2  pb1 tinp j4  j4b  vdd vss tgate
+xtsn2  pb1 tinn j3  j3b  vdd vss tgate
+xtsp3  pb4 tinp j1  j1b  vdd vss tgate
+xtsn3  pb4 tinn j4  j4b  vdd vss tgate
+xtsp4  pb3 tinp j2  j2b  vdd vss tgate
+xtsn4  pb3 tinn j1  j1b  vdd vss tgate
 
 .ends spin_matrix

@@ -24,11 +24,11 @@ rlo    lo low 1k
 .model plate hall_plate dr={dr_plate}
 npa    pa1 pa2 pa3 pa4 0 plate
 npb    pb1 pb2 pb3 pb4 0 plate
-xspin  vdd 0 pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn
+xspin  vdd 0 pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn tinp tinn
 +      high low high low low high low high
 +      high low low high low high low high spin_matrix
 
 * bias, references, test mirror off
 xbias  vdd 0 iref src snkb inp inn vcm iamp tbias plate_bias
 xvcm   vdd 0 vcm vcm_gen
-xtest  vdd 0 tbias inp inn vcm low high low high test_mirror
+xtest  vdd 0 tbias tinp tinn vcm low high low high test_mirror
