@@ -2,8 +2,8 @@
 *-----------------------------------------------------------------------------
 * The plate bias is excluded: vdd times the current that plate A takes in at
 * its biased terminals, half the sum of its terminal current magnitudes. The
-* average runs over the first frame, from the rise of hold in its cycle 0 to
-* the rise of valid at its end.
+* average runs over the first frame, its 68 clock cycles up to the fall of
+* valid at its end.
 
 .include common/cells.inc
 .include common/frame.inc
@@ -14,15 +14,21 @@ vdir   spin_dir 0 dc 0
 vtest  test_en  0 dc 0
 
 .tran 50n {t0 + frame + 1u}
-.save v(hold) v(valid) v(vdd_src) v(core_src) i(vsup) i(vcore) i(vma1) i(vma2) i(vma3) i(vma4)
+.save v(valid) v(vdd_src) v(core_src) i(vsup) i(vcore) i(vma1) i(vma2) i(vma3) i(vma4)
 
 .control
 set num_threads=1
 * XSPICE bridges cut trtol to 1 for every device, so it is set back to 7.
 set xtrtol=7
+* Gear integrates the supply ramp and the settling after it, the trapezoidal
+* rule the frames, from 20 us on (frame.inc).
+stop when time > 20u
 run
-meas tran t_start when v(hold)=0.6 rise=1
-meas tran t_stop  when v(valid)=0.6 rise=1
+option method=trap
+delete all
+resume
+meas tran t_stop  when v(valid)=0.6 fall=1
+let t_start = t_stop - 68u
 let p_supply = -v(vdd_src) * i(vsup) - v(core_src) * i(vcore)
 let p_plate  = v(vdd_src) * (abs(i(vma1)) + abs(i(vma2)) + abs(i(vma3)) + abs(i(vma4))) / 2
 meas tran supply_w avg p_supply from=$&t_start to=$&t_stop

@@ -24,7 +24,13 @@ vtest  test_en  0 dc 0
 set num_threads=1
 * XSPICE bridges cut trtol to 1 for every device, so it is set back to 7.
 set xtrtol=7
+* Gear integrates the supply ramp and the settling after it, the trapezoidal
+* rule the frames, from 20 us on (frame.inc).
+stop when time > 20u
 run
+option method=trap
+delete all
+resume
 
 * Spin and chopper edges disturb the plate current and the common modes for
 * a few ns, so each is sampled once a clock cycle, 0.2 us after the falling

@@ -13,7 +13,6 @@ module hall_seq (
     output logic ph2,
     output logic ph3,
     output logic ph4,
-    output logic hold,
     output logic rst,
     output logic chop,
     output logic test_sel,
@@ -22,7 +21,6 @@ module hall_seq (
 );
 
     localparam int unsigned FRAME_CYCLES = 68;
-    localparam int unsigned RESET_FIRST  = 1;
     localparam int unsigned RESET_LAST   = 3;
     localparam int unsigned WINDOW_FIRST = 4;
     localparam int unsigned POLARITY_SET = 2;
@@ -54,37 +52,32 @@ module hall_seq (
     logic direction;
     logic test_frame;
     logic test_previous;
-    logic result_ready;
 
     always_ff @(posedge clk or negedge reset_released)
         if (!reset_released) begin
             direction     <= 1'b0;
             test_frame    <= 1'b0;
             test_previous <= 1'b0;
-            result_ready  <= 1'b0;
         end else if (frame_start) begin
             direction     <= spin_dir;
             test_frame    <= test_en;
             test_previous <= test_frame;
-            result_ready  <= 1'b1;
         end
 
-    // Window, reset and chopper
-    logic valid_start;
-
+    // Reset in cycles 0 to 3, window in cycles 4 to 67, chopper. valid is
+    // high in the window's last cycle, and its fall, at the rise of rst, is
+    // the end of the window, where the result is read.
     always_ff @(posedge clk or negedge reset_released)
         if (!reset_released) begin
-            hold        <= 1'b0;
-            rst         <= 1'b1;
-            chop        <= 1'b0;
-            test_sel    <= 1'b0;
-            valid_start <= 1'b0;
+            rst      <= 1'b1;
+            chop     <= 1'b0;
+            test_sel <= 1'b0;
+            valid    <= 1'b0;
         end else begin
-            hold        <= frame_start;
-            rst         <= (cycle_next >= 7'(RESET_FIRST)) && (cycle_next <= 7'(RESET_LAST));
-            chop        <= cycle_next[3];
-            test_sel    <= test_frame && (cycle_next >= 7'(WINDOW_FIRST));
-            valid_start <= frame_start && result_ready;
+            rst      <= (cycle_next <= 7'(RESET_LAST));
+            chop     <= cycle_next[3];
+            test_sel <= test_frame && (cycle_next >= 7'(WINDOW_FIRST));
+            valid    <= (cycle_next == 7'(FRAME_CYCLES - 1));
         end
 
     // Test polarity changes inside the reset, away from every other edge.
@@ -114,22 +107,13 @@ module hall_seq (
             default: phase_next <= reverse_next ? 4'b0010 : 4'b1000;
         endcase
 
-    // Falling-edge outputs
+    // Spin phase on the falling edge
     logic [3:0] phase;
-    logic       valid_end;
 
     always_ff @(negedge clk or negedge reset_released)
-        if (!reset_released) begin
-            phase     <= 4'b0001;
-            valid_end <= 1'b0;
-        end else begin
-            phase     <= phase_next;
-            valid_end <= valid_start;
-        end
+        if (!reset_released) phase <= 4'b0001;
+        else                 phase <= phase_next;
 
     assign {ph4, ph3, ph2, ph1} = phase;
-
-    // The two flops never change on the same edge, so the gate cannot glitch.
-    assign valid = valid_start && !valid_end;
 
 endmodule

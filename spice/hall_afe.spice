@@ -7,10 +7,10 @@
 .include amp.spice
 
 .subckt hall_afe vdd vss vdd_core iref pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 outp outn
-+ rst hold ph1 ph2 ph3 ph4 chop test_sel test_pol
++ rst ph1 ph2 ph3 ph4 chop test_sel test_pol
 
 * control, 1.2 V logic to vdd
-xctrl  vdd vss vdd_core ph1 ph2 ph3 ph4 hold rst chop test_sel test_pol
+xctrl  vdd vss vdd_core ph1 ph2 ph3 ph4 rst chop test_sel test_pol
 +      b1 b1b b2 b2b b3 b3b b4 b4b j1 j1b j2 j2b j3 j3b j4 j4b
 +      rsth rsthb choph chophb tsel tselb tpol tpolb
 +      spin_ctrl

@@ -2,7 +2,7 @@
 * spin_ctrl.spice   switch control, 1.2 V logic to vdd
 * ----------------------------------------------------------------------------
 
-.subckt spin_ctrl vdd vss vdd_core ph1 ph2 ph3 ph4 hold rst chop test_sel test_pol
+.subckt spin_ctrl vdd vss vdd_core ph1 ph2 ph3 ph4 rst chop test_sel test_pol
 + b1 b1b b2 b2b b3 b3b b4 b4b j1 j1b j2 j2b j3 j3b j4 j4b
 + rsth rsthb choph chophb tsel tselb tpol tpolb
 
@@ -17,12 +17,16 @@ xlb2    vdd vss ph1 ph2 ph3 ph4 bias2 bias_latch
 xlb3    vdd vss ph2 ph3 ph4 ph1 bias3 bias_latch
 xlb4    vdd vss ph3 ph4 ph1 ph2 bias4 bias_latch
 
-* junctions of phase k, open in hold
-xhold   hold_b   hold vdd_core vss sg13g2_inv_1
-xlj1    vdd vss ph1 hold_b ph4 ph2 ph3 hold junc1 junc_latch
-xlj2    vdd vss ph2 hold_b ph1 ph3 ph4 hold junc2 junc_latch
-xlj3    vdd vss ph3 hold_b ph2 ph4 ph1 hold junc3 junc_latch
-xlj4    vdd vss ph4 hold_b ph3 ph1 ph2 hold junc4 junc_latch
+* junctions of phase k
+* The frame has no hold cycle: the junctions follow the phases in reset as
+* in the window, so the plates always have a DC path for their common mode.
+* Opened in a hold cycle, they left the plates' bias with none, and at
+* ss_3v0_m40c the source and sink fell to 0.31 and 0.11 V within 0.5 us.
+* The latch's enable input is tied on (vdd_core) and its hold reset off.
+xlj1    vdd vss ph1 vdd_core ph4 ph2 ph3 vss junc1 junc_latch
+xlj2    vdd vss ph2 vdd_core ph1 ph3 ph4 vss junc2 junc_latch
+xlj3    vdd vss ph3 vdd_core ph2 ph4 ph1 vss junc3 junc_latch
+xlj4    vdd vss ph4 vdd_core ph3 ph1 ph2 vss junc4 junc_latch
 
 * reset switch
 xrstd   rst_d    rst vdd_core vss sg13g2_buf_2

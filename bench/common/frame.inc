@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * A bench includes this and defines the field source vfield (node field, in
 * tesla), spin_dir and test_en sources, its .tran and its measures. Results
-* are read where valid falls, while the integrator holds them.
+* are read where valid falls, at the end of the window, as rst rises.
 *
 * The supplies ramp up from zero, because the operating point of the whole
 * front end at full supply does not converge. vdd_core is up in 2 us, before
@@ -23,17 +23,20 @@
 * At -40 C some diagonal entries of the matrix fall below the default pivot
 * threshold of 1e-13, and the reordering that follows multiplies the fill-in
 * by six and the CPU time of a frame at ss_3v0_m40c by three. The benches
-* limit the time step to 50 ns. The trapezoidal rule takes 30 % fewer points
-* than gear at the spin edges, and its slope frames read within 1 mV of
-* gear's and within 0.01 mV of its own with a 20 ns limit (undamped). xmu =
-* 0.45 damps the rule slightly, which let a mismatch run at ss_3v0_m40c that
-* had stopped at vdd run to the end. Two other mismatch runs at ss still stop
-* there (trap_stops in signoff/pending).
-* rshunt puts 1 pS from every node to ground. While the supplies ramp at
-* -40 C, nodes of the switch control are held by leakage alone, and a
-* mismatch run at ss_3v0_m40c stopped with "timestep too small" at 0.86 us
-* without it. On INP and INN it draws about 1.5 pA each, common mode.
-.options method=trap reltol=1e-4 pivtol=1e-18 xmu=0.45 rshunt=1e12
+* limit the time step to 50 ns.
+* The supply ramp and the settling after it are integrated with gear. In
+* copies of the first 14 us of the offset deck at ss_3v0_m40c (its nominal
+* run, dR = 0 and 60 mismatch seeds), the trapezoidal rule stopped with
+* "timestep too small" at vdd in 2 of the 62 (at 1.26 and 8.15 us), and gear
+* in none. At 20 us each bench's control block switches to the trapezoidal
+* rule, which takes 30 % fewer points than gear at the spin edges. At tt the
+* slope deck of c4a7a2e gives 8.2052 mV/mT with it and 8.2058 with gear (its
+* outputs 1.2 mV apart), and the offset deck of 5565ce5 +37.5 and -38.7 uT
+* against gear's +36.5 and -37.7. xmu = 0.45 damps the rule slightly.
+* rshunt puts 1 pS from every node to ground, where the switch control's
+* nodes are held by leakage alone while the supplies ramp at -40 C. On INP
+* and INN it draws about 1.5 pA each, common mode.
+.options method=gear reltol=1e-4 pivtol=1e-18 xmu=0.45 rshunt=1e12
 
 .param vdd      = 3.3
 .param vdd_core = 1.2
@@ -69,7 +72,7 @@ vrstn  rstn_src 0 pwl(0 0 {t_rstn} 0 {t_rstn + 5n} {vdd_core})
 rrstn  rstn_src rst_n 100
 
 * sequencer and its stdcell drivers
-xseq   vdd_core 0 clk rst_n spin_dir test_en ph1 ph2 ph3 ph4 hold rst chop
+xseq   vdd_core 0 clk rst_n spin_dir test_en ph1 ph2 ph3 ph4 rst chop
 +      test_sel test_pol valid seq_drive
 
 * twin plates, full-scale offset resistor on side 2-3 of each
@@ -89,6 +92,6 @@ vmb4   pb4 tb4 0
 
 * front end, 1 pF on each output
 xdut   vdd 0 vdd_core iref pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 outp outn
-+      rst hold ph1 ph2 ph3 ph4 chop test_sel test_pol hall_afe
++      rst ph1 ph2 ph3 ph4 chop test_sel test_pol hall_afe
 cloadp outp 0 1p
 cloadn outn 0 1p

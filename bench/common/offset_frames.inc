@@ -21,7 +21,13 @@ vtest  test_en  0 dc 0
 set num_threads=1
 * XSPICE bridges cut trtol to 1 for every device, so it is set back to 7.
 set xtrtol=7
+* Gear integrates the supply ramp and the settling after it, the trapezoidal
+* rule the frames, from 20 us on (frame.inc).
+stop when time > 20u
 run
+option method=trap
+delete all
+resume
 let vout = v(outp) - v(outn)
 meas tran v_zero find vout when v(valid)=0.6 fall=1
 meas tran v_full find vout when v(valid)=0.6 fall=2
