@@ -225,3 +225,172 @@ below gives the outcome.
        limits were computed at tt only.
      - pass at the spin edges; the hold cycle leaves 0.02 V at tt and is
        listed in signoff/pending (hold_common_mode)
+
+4. Review of the First Transistor Build
+=======================================
+
+Section 3 of the shared design review, with what has been done so far. Each
+result names the run that gave it; "signoff sim" runs one bench at one
+corner as CI does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 26 20 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - First stage partly outside the chopper (unchopped offset 2.2 mV
+       sigma)
+     - serious
+     - Not done: the output chopper still sits at the folding nodes.
+     - amp_offset (not built), offset_mismatch
+     - open: offset_mismatch saturates in 5 of 10 samples at ss (signoff
+       sim of 5565ce5); amp_offset in signoff/pending
+   * - Spin-edge charge of 24 fC per edge
+     - serious
+     - The spin reverses with the chopper state (32 forward and 32 reverse
+       edges). The charge is not cut at its source yet.
+     - offset at every corner, offset_clean (make records)
+     - offset met at every corner on the nominal runs (README); edge_charge
+       in signoff/pending
+   * - Test mode reads +13 %
+     - serious
+     - Test current enters at the B terminal of the sense pair through test
+       switches driven with the junction gates, so it leaves through the
+       same link and junction switch as the Hall current.
+     - test_mode at every corner, bench mirror (the mirror alone)
+     - +12.3 % before, +2.04 % after at tt, +1.68 % at ss and +2.64 % at ff
+       (signoff sim of 52d7071); the mirror gives 2760 and 2721 ppm of its
+       input at tt against 2703 nominal
+   * - Amplifier noise six times the plates'
+     - serious
+     - Not done.
+     - noise, power
+     - open: noise is reported at every corner (stretch row)
+   * - Loop plateau 1.1 against 3
+     - moderate
+     - Not done.
+     - loop (plateau)
+     - open: 1.11, 1.30 and 0.98 (signoff sim of 5565ce5); plateau in
+       signoff/pending
+   * - A frame costs about 200 s of CPU
+     - serious
+     - Switch control rebuilt, trapezoidal rule in the frames.
+     - README CPU table, CI time
+     - see the README
+   * - Schematics are device grids
+     - moderate
+     - The cells drawn new (bias_latch, junc_latch, pair_drive) are wired;
+       the others are not redrawn yet.
+     - reading the schematics
+     - open for the older cells
+   * - Plate model has six resistors
+     - moderate
+     - Not done.
+     - plate model deck
+     - open: plate_model in signoff/pending
+
+5. Review of the Revised Plan
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 26 20 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - Test mode misses the junction divider
+     - serious
+     - As in section 4: test current on the plate side of the junction
+       switches.
+     - test_mode at every corner
+     - met at every corner (signoff sim of 52d7071); the divider is not in
+       the model yet (model not built)
+   * - Reversal leaves the even part of the edge charge
+     - serious
+     - Reversal done; the charge is not cut at its source.
+     - offset, offset_clean, offset_mismatch
+     - on the rebuilt control path the reversal alone leaves +18.8 and
+       -45.8 uT at tt and -7.6 and -21.3 uT at ss_3v0_m40c (offset,
+       signoff sim of 2e9e63e), so the even part is below the limit there;
+       offset_mismatch is open
+   * - Noise and plateau targets break the power row
+     - serious
+     - Not done.
+     - power, loop, noise
+     - open (plateau)
+   * - Unchopped residual share understated
+     - serious
+     - Not done.
+     - amp_offset
+     - open (amp_offset)
+   * - CI near 45 minutes
+     - serious
+     - Frames at about 90 s.
+     - CI time in the README
+     - see the README
+
+6. Reading of the First Build's Netlists
+========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 26 20 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - The sequencer never reverses the spin with the chopper state
+     - serious
+     - The phase step follows the direction exclusive-or the chopper
+       state (rtl/hall_seq.sv).
+     - offset; edges counted by a throw-away Icarus testbench outside the
+       repository (the sequencer bench is not built)
+     - 32 forward and 32 reverse edges in each window for both spin_dir
+       values; offset at tt +37.5 and -38.7 uT, at ff +52.0 and -58.6 uT
+       (signoff sim of 5565ce5, before that -20.40 and +20.40 mT at tt and
+       -38.43 and +38.43 mT at ff); with gear at tt +36.5 and -37.7 uT
+   * - Second stage too poor for the new chopper place
+     - serious
+     - Not done.
+     - amp_offset
+     - open
+   * - Output swing too small for the chopper spur
+     - serious
+     - Not done.
+     - gain against swing at ss (not built), offset_mismatch
+     - open
+   * - The loop bench reads a margin where the loop never crosses
+     - serious
+     - pm_diff is read above ten times the DC path's 40 kHz corner, from
+       the unwrapped phase, and is 0 without a crossing there. The bench
+       also prints both common-mode margins in reset (rows of the
+       project's own).
+     - loop at every corner
+     - pm_diff 0 at ff (no crossing), 151.8 and 134.6 deg at tt and ss;
+       pm_cm_amp_reset 35.6 to 36.4 deg and pm_cm_bias_reset 0 (no loop in
+       reset) at every corner (signoff sim of 5565ce5); all three in
+       signoff/pending
+   * - Plate model network and capacitance
+     - serious
+     - Not done.
+     - plate model deck, offset
+     - open (plate_model)
+
+Minor findings of that reading, and one met here: the CMFB is proportional
+and vcm_gen moves at reset entry (not done). The hold cycle that this
+project had added (section 2, the result read from a ramping output) left
+the plates without a DC path for their common mode: at the first frame at
+ss_3v0_m40c the plate source and sink fell to 0.31 and 0.11 V within 0.5 us,
+and the reset that followed ran the front end to the rail, where copies of
+the offset deck stopped with "timestep too small". The frame now follows the
+plan (reset in cycles 0 to 3, the result read at the end of cycle 67), and
+the case of section 2 stands open as read_timing in signoff/pending.

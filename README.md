@@ -21,7 +21,7 @@ equal to 5 mT so that the whole path can be checked without a magnet.
  iref ─ bias mirrors          spin_matrix│           junctions ─ INP ─ chopper ─ ota ─ SF ─ 2nd stage ─ outp
                                          B plate ──┘             INN ─ chopper ─ ota ─ SF ─ 2nd stage ─ outn
  vss ── NMOS cascode 0.9 x 36 uA + common-mode trim       integ_cap: C_INT, reset with offset storage
-                                  test_mirror ±2.7 nA ─ INP, INN          cmfb ── vcm_gen
+                 test_mirror ±2.7 nA ─ test switches ─ B terminal of the pairs on INP, INN    cmfb ── vcm_gen
  hall_seq (1.2 V) ── bias_latch / junc_latch / skew_shift ── pair_drive ── switch gates,  level_shift ── chopper, test
 ```
 
@@ -30,8 +30,8 @@ in spice/. The table below lists them.
 
 | Cell | Kind | Content |
 |---|---|---|
-| hall_afe | SPICE | top level, ports as in the architecture plus `hold` |
-| spin_matrix | SPICE | bias, link and junction switches of the twin plates, and dummy junctions on the B side |
+| hall_afe | SPICE | top level, ports as in the architecture |
+| spin_matrix | SPICE | bias, link and junction switches of the twin plates, and the test switches on the B terminals |
 | spin_ctrl | SPICE | bias and junction latches (1.2 V phases to vdd), reset shifter, gate drivers and level shifters |
 | amp | SPICE | input chopper, ota, folded chopper, cmfb and integ_cap |
 | plate_bias, tgate, ota, chopper, cmfb, integ_cap, test_mirror, level_shift, skew_shift, bias_latch, junc_latch, pair_drive, vcm_gen | xschem | leaf cells |
@@ -104,10 +104,15 @@ end on transistors with both plates, the co-simulated sequencer and its
 stdcell drivers. Their supplies ramp up from zero, vdd_core in 2 us and vdd
 in 10 us, rst_n is released at 30 us and the first frame starts at 32.5 us,
 because the operating point of the whole circuit at full supply does not
-converge. Results are read at the fall of `valid`, in the hold cycle that
-follows the window. The frame benches set a pivot threshold of 1e-18, without
-which a frame at ss_3v0_m40c costs three times as much, and integrate with
-the trapezoidal rule and a 50 ns step limit. The noise figure is an
+converge. Results are read at the fall of `valid`, at the end of the window,
+where `rst` rises. The frame benches set a pivot threshold of 1e-18, without
+which a frame at ss_3v0_m40c costs three times as much, and 1 pS from every
+node to ground (`rshunt`). They integrate the supply ramp with gear and
+switch to the trapezoidal rule at 20 us, with a 50 ns step limit: in 62
+copies of the first 14 us of the offset deck at ss_3v0_m40c (nominal, dR = 0
+and 60 mismatch seeds) the trapezoidal rule stopped with "timestep too
+small" in the ramp twice and gear never, and 62 runs of the switched
+scheme to 44 us, through the first reset and into the window, all ran. The noise figure is an
 estimate from .noise with the switches held in spin phase 1 and chopper
 state A, because ngspice has no periodic noise analysis.
 

@@ -32,6 +32,9 @@ Each failure met while designing the front end is kept here with its cause and i
 | In the CI run of 4454af9 the loop and noise benches gave no value ("Too many parameters for subcircuit type spin_matrix"). | Their fixture (bench/common/phase1.inc) still passed the link enables that spin_matrix no longer has. | The fixture passes the bias and junction enables only. The benches had not been run after the change of ports, only the frame benches. |
 | In the same CI run one mismatch run (sample 5 at ss_3v0_m40c) stopped with "timestep too small" at node vdd, 3.8 us into its first frame. | The undamped trapezoidal rule rang on the 100 ps time constant of the bench's supply (1 mohm and 100 nF) once steps near 30 ns followed a fast event. A supply through 1 ohm or a 1 ohm series resistance in the decoupling cured it, but changed the first steps of the supply ramp, and the sequencer's co-simulation, which cannot step back, then reported a time reversal at 7 ns or 52 ns (a 10 MHz arm tick did not help). | xmu = 0.45, a slight damping of the trapezoidal rule. The failing deck and its first 36.5 us run to the end with xmu at 0.45, 0.4 and 0.3, and the slope at tt reads 8.2052 mV/mT against 8.2067 undamped. |
 | In the CI run of 43d20f8, with xmu = 0.45, two other mismatch runs at ss_3v0_m40c stopped with "timestep too small" at vdd: sample 10 at 0.86 us, in the supply ramp, and sample 3 at 104 us. | Not found. Stronger damping (xmu 0.3 and 0.2) moves sample 3's stop to 172 us, so the damping of the supply's time constant is not the whole cause. | Open, see trap_stops in signoff/pending. Both decks run to the end with gear at 20 and 50 ns step limits, which cost about 110 s a frame. The other 18 mismatch runs and every nominal run ended, and CI ends SIGNOFF OPEN with both runs under the pending row offset_mismatch. |
+| Sample 10 of the mismatch run at ss_3v0_m40c stopped at 0.86 us in the supply ramp with the trapezoidal rule, the same deck with gear did not, and so did xmu 0.5, no decoupling or a 10 mohm supply (copies of the deck, run by ngspice). | At -40 C and 0.26 V of vdd the switch control's nodes are held by leakage alone, and whether Newton converges there depends on the path that led to them. | Every frame bench puts 1 pS from each node to ground (`rshunt=1e12`, 1000 times less than the rshunt of 1 Gohm once tried). The sample then runs to the end; at tt the slope deck's outputs move by 0.02 mV. |
+| Sample 3 of the same run stopped at 104.19 us with the trapezoidal rule, with gear and trtol 14, and with the node shunts (copies of the deck). | Not numerical: the sample's integrator had saturated in its first frame (2.99 and 0.05 V), and at the reset that followed, the C_INT plates pulled every node of the front end to about 0.3 V (vcm to 0.47 V), after which the common-mode loops slewed them to 2.9 V, 0.1 V under vdd, for 2 us. The step stopped with every device near the rail. | The sample runs to the end once the spin direction follows the chopper state (below), and saturates. The reset entry after a saturated frame is listed in signoff/pending (reset_entry). |
+| With the node shunts, 2 of 62 copies of the first 14 us of the offset deck at ss_3v0_m40c (nominal, dR = 0 and 60 mismatch seeds) still stopped in the supply ramp (at 1.26 and 8.15 us), one of them the offset_clean run of make records. | As above; the trapezoidal rule is not damped for the stiff, barely biased circuit of the ramp. | Gear integrates the ramp and the settling after it, and each frame bench's control block switches to the trapezoidal rule at 20 us (`stop when time > 20u`, `option method=trap`, `resume`). Gear stopped in none of the 62, and the switched scheme ran all 62 to 44 us once the hold cycle was gone (below). The switch keeps the frames' point count (20622 against 20453 points for the slope deck at tt). |
 
 ## 3. Circuit
 
@@ -47,3 +50,8 @@ Each failure met while designing the front end is kept here with its cause and i
 | With every switch breaking before it makes, the source rose to 2.9 V and the sink fell to 0.51 V at the spin edges. | The OR of two one-hot phases glitches low where one phase hands over to the next, and the fast-opening bias switch of the pair that stays biased followed the glitch. | Each pair's bias is held by a NOR latch of stdcells, set in its two phases and reset in the other two. The source then stays between 1.74 and 1.88 V and the sink between 1.43 and 1.61 V across the edges, and the plate A current between 25 and 69 uA (same run). |
 | The offset stays near 20 mT with its sign following the spin direction (slope and offset_clean at tt, and the 46 us run). Each of three spin edges out of four steps the output by about 3.4 mV, and the sense nodes jump by 14 mV differential and 21 mV common mode at the instant the old switches open. | Open. The pair that has just left the bias joins INN (INP in reverse), and its link and its junction switch close with the same delay, so the pair's A terminal can dump its charge into the sense node before the link has equalised it with the B terminal. The two gates of each tgate also switch at different times (one side of the skewed shifter is fast, the other slow), so the overlap charge of the 20 um and 31.5 um devices does not cancel. | Not fixed yet. The junction must close well after the link of the same pair, and each tgate's two gates must switch together. Both change spin_ctrl and its cells. |
 | The ripple bench at ss_3v0_m40c reads 111.9 uT against 100 (signoff sim of 548668c), where the landed CI run of 633dfe5 passed with the row off the pending list, so met at every corner. Its three rippled frames read 85.5, 93.4 and 108.6 uT above the clean frame, 98.7 uT constant and 13.2 uT of amplitude over the ripple phase. tt and ff read 19.4 and 39.3 uT. | Not traced. The constant part does not follow the ripple phase, so it is either ripple rectified by the switches at 3.0 V and -40 C or a drift between the clean frame 1 and the rippled frames 3 to 5, which the bench takes as ripple. The bench changes of this session (vdd_core first, pivot threshold, flop output resistance) moved it above the limit. | The ss ripple deck of 548668c run again with the ripple set to 0 reads -2.6, -4.7 and -2.6 uT for frames 3 to 5, so there is no drift, and the constant is ripple rectified by the circuit at ss_3v0_m40c. With the switch control rebuilt from phase-driven latches (eb2e0d9) the row reads 40.8, 14.4 and 43.6 uT at tt, ss and ff (signoff sim of each corner), so it is met. Which part of the old control path rectified the ripple was not traced. |
+| The offset stayed at -20.4 mT at tt with forward and reverse offsets of opposite sign (CI run of 43d20f8), with the switch control rebuilt. | Every spin edge leaves charge on INP and INN whose sign follows the direction of the step, and all 64 edges of a window stepped the same way. | The sequencer reverses the spin in chopper state B (direction exclusive-or the chopper state), so the window holds 32 forward and 32 reverse edges, each between neighbouring phases. The offset reads +37.5 and -38.7 uT at tt, +23.1 and -12.8 uT at ss_3v0_m40c and +52.0 and -58.6 uT at ff_3v6_85c (signoff sim of 5565ce5, nominal runs), and +36.5 and -37.7 uT at tt with gear (a copy of the deck). |
+| The test mode read +12.3 % at tt (testmode, 5565ce5). | The Hall current divides between the plates' port conductance and the junction switch, 1/(1 + R_on G_D), and the mirror entered at INP after the switch. | The dummy tgates on the B terminals became test switches, driven with the junction gates, that join the mirror outputs to the B terminal of the pair on INP and on INN, so the test current leaves through the same link and junction switch. The terminal capacitances stay matched. test_mode reads +2.04 % at tt (52d7071); the mirror alone gives 2760 and 2721 ppm of its input against 2703 nominal (bench mirror at tt). |
+| The loop bench read pm_diff 161 degrees at ff_3v6_85c, where the loop plateau is 0.98. | The crossing it read was the one that the bench's own 1 Mohm DC path makes with C_INT near 40 kHz. | pm_diff is read only above 400 kHz, from the unwrapped phase, and is 0 where the loop does not cross there: 0 at ff, 151.8 and 134.6 degrees at tt and ss (5565ce5). The common-mode loops keep a search from DC, since their gain is their own. |
+| In reset the amplifier's common-mode loop has 35.6 to 36.4 degrees of margin and the plate-bias loop a gain of 0.018, with no crossing (loop bench, new rows pm_cm_amp_reset and pm_cm_bias_reset, 5565ce5). | In reset the outputs drive the inputs and about 8.5 pF, and the amplifier's CMFB, not the plate-bias trim, holds INP and INN. | Not fixed; both rows are in signoff/pending. |
+| With gear in the ramp, one copy of the offset deck (seed 5 at ss_3v0_m40c) stopped at 36.28 us, in the first reset. | In the hold cycle the junctions opened and left the plates' bias without a DC path for its common mode. After the start-up's reset, in which the amplifier's CMFB holds INP and INN and supplies the plates' 4 uA of common-mode current, the source and sink fell to 0.31 and 0.11 V within 0.5 us, and the reset that followed drove the front end to 0.1 V under vdd. The shared review had removed the hold for the same reason (loops changed with the plates disconnected). | The frame follows the plan: reset in cycles 0 to 3, with the junctions following the phases, the window in cycles 4 to 67, and valid high in cycle 67, so that its fall, where rst rises, ends the window. The 62 copies then all ran to 44 us. The result is read from an output that still ramps with the chopped offset (read_timing in signoff/pending). |
