@@ -13,7 +13,7 @@ vfield field    0 pwl(0 0 {t_rstn} 0 {t_rstn + 0.1u} 10m)
 vdir   spin_dir 0 dc 0
 vtest  test_en  0 dc 0
 
-.tran 50n {t0 + frame + 1u}
+.tran 100n {t0 + frame + 1u}
 .save v(valid) v(vdd_src) v(core_src) i(vsup) i(vcore) i(vma1) i(vma2) i(vma3) i(vma4)
 
 .control

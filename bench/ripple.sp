@@ -16,7 +16,7 @@ vfield field    0 pwl(0 0 {t_rstn} 0 {t_rstn + 0.1u} 10m {t0 + frame + 2u} 10m {
 vdir   spin_dir 0 dc 0
 vtest  test_en  0 dc 0
 
-.tran 50n {t0 + 5 * frame + 1u}
+.tran 100n {t0 + 5 * frame + 1u}
 .save v(outp) v(outn) v(valid)
 
 .control

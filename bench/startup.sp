@@ -17,7 +17,7 @@ vfield field    0 dc 0
 vdir   spin_dir 0 dc 0
 vtest  test_en  0 dc 0
 
-.tran 50n {t_end}
+.tran 100n {t_end}
 .save v(outp) v(outn) v(xdut.inp) v(xdut.inn) i(vma1) i(vma2) i(vma3) i(vma4)
 
 .control

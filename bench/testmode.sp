@@ -14,7 +14,7 @@ vfield field   0 pwl(0 0 {t_rstn} 0 {t_rstn + 0.1u} 10m {t0 + frame + 2u} 10m {t
 vdir   spin_dir 0 dc 0
 vtest  test_en  0 pwl(0 0 {t0 + 2 * frame - 10u} 0 {t0 + 2 * frame - 9.99u} {vdd_core})
 
-.tran 50n {t0 + 4 * frame + 1u}
+.tran 100n {t0 + 4 * frame + 1u}
 .save v(outp) v(outn) v(valid) v(test_pol) v(test_sel)
 
 .control

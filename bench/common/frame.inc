@@ -23,7 +23,9 @@
 * At -40 C some diagonal entries of the matrix fall below the default pivot
 * threshold of 1e-13, and the reordering that follows multiplies the fill-in
 * by six and the CPU time of a frame at ss_3v0_m40c by three. The benches
-* limit the time step to 50 ns.
+* limit the time step to 100 ns. Against 50 ns, the slope deck at tt takes 6 %
+* fewer points and 8 % less CPU and reads 8.20856 against 8.20868 mV/mT, and
+* 62 copies of the offset deck at ss_3v0_m40c ran to 44 us with either.
 * The supply ramp and the settling after it are integrated with gear. In
 * copies of the first 14 us of the offset deck at ss_3v0_m40c (its nominal
 * run, dR = 0 and 60 mismatch seeds), the trapezoidal rule stopped with

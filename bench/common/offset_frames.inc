@@ -14,7 +14,7 @@ vfield field    0 pwl(0 0 {t0 + frame + 2u} 0 {t0 + frame + 2.1u} 10m
 vdir   spin_dir 0 pwl(0 0 {t0 + 2 * frame - 10u} 0 {t0 + 2 * frame - 9.99u} {vdd_core})
 vtest  test_en  0 dc 0
 
-.tran 50n {t0 + 3 * frame + 1u}
+.tran 100n {t0 + 3 * frame + 1u}
 .save v(outp) v(outn) v(valid)
 
 .control

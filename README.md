@@ -108,11 +108,12 @@ converge. Results are read at the fall of `valid`, at the end of the window,
 where `rst` rises. The frame benches set a pivot threshold of 1e-18, without
 which a frame at ss_3v0_m40c costs three times as much, and 1 pS from every
 node to ground (`rshunt`). They integrate the supply ramp with gear and
-switch to the trapezoidal rule at 20 us, with a 50 ns step limit: in 62
+switch to the trapezoidal rule at 20 us, with a 100 ns step limit: in 62
 copies of the first 14 us of the offset deck at ss_3v0_m40c (nominal, dR = 0
 and 60 mismatch seeds) the trapezoidal rule stopped with "timestep too
-small" in the ramp twice and gear never, and 62 runs of the switched
-scheme to 44 us, through the first reset and into the window, all ran. The noise figure is an
+small" in the ramp twice and gear never (50 ns steps), and 62 runs of the
+switched scheme to 44 us, through the first reset and into the window, all
+ran with 50 and with 100 ns steps. The noise figure is an
 estimate from .noise with the switches held in spin phase 1 and chopper
 state A, because ngspice has no periodic noise analysis.
 

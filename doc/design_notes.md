@@ -35,6 +35,7 @@ Each failure met while designing the front end is kept here with its cause and i
 | Sample 10 of the mismatch run at ss_3v0_m40c stopped at 0.86 us in the supply ramp with the trapezoidal rule, the same deck with gear did not, and so did xmu 0.5, no decoupling or a 10 mohm supply (copies of the deck, run by ngspice). | At -40 C and 0.26 V of vdd the switch control's nodes are held by leakage alone, and whether Newton converges there depends on the path that led to them. | Every frame bench puts 1 pS from each node to ground (`rshunt=1e12`, 1000 times less than the rshunt of 1 Gohm once tried). The sample then runs to the end; at tt the slope deck's outputs move by 0.02 mV. |
 | Sample 3 of the same run stopped at 104.19 us with the trapezoidal rule, with gear and trtol 14, and with the node shunts (copies of the deck). | Not numerical: the sample's integrator had saturated in its first frame (2.99 and 0.05 V), and at the reset that followed, the C_INT plates pulled every node of the front end to about 0.3 V (vcm to 0.47 V), after which the common-mode loops slewed them to 2.9 V, 0.1 V under vdd, for 2 us. The step stopped with every device near the rail. | The sample runs to the end once the spin direction follows the chopper state (below), and saturates. The reset entry after a saturated frame is listed in signoff/pending (reset_entry). |
 | With the node shunts, 2 of 62 copies of the first 14 us of the offset deck at ss_3v0_m40c (nominal, dR = 0 and 60 mismatch seeds) still stopped in the supply ramp (at 1.26 and 8.15 us), one of them the offset_clean run of make records. | As above; the trapezoidal rule is not damped for the stiff, barely biased circuit of the ramp. | Gear integrates the ramp and the settling after it, and each frame bench's control block switches to the trapezoidal rule at 20 us (`stop when time > 20u`, `option method=trap`, `resume`). Gear stopped in none of the 62, and the switched scheme ran all 62 to 44 us once the hold cycle was gone (below). The switch keeps the frames' point count (20622 against 20453 points for the slope deck at tt). |
+| A frame cost about 93 s of CPU at tt once the test switches and the spin reversal were in (the slope deck alone, 199.5 s for the start-up and two frames, 21031 points), against 90 s. | The device evaluation per Newton iteration rose by about 9 %, and about 14 % of a frame's points sit at the 50 ns step limit between edges. | The step limit is 100 ns: 6 % fewer points and 8 % less CPU, with the slope at 8.20856 against 8.20868 mV/mT (copies of the slope deck run side by side), and the 62 copies of the offset deck at ss_3v0_m40c still run to 44 us. |
 
 ## 3. Circuit
 
