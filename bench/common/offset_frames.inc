@@ -33,14 +33,22 @@ meas tran v_zero find vout when v(valid)=0.6 fall=1
 meas tran v_full find vout when v(valid)=0.6 fall=2
 meas tran v_rev  find vout when v(valid)=0.6 fall=3
 let slope_mv_mt   = 1000 * (v_full - v_zero) / 10
-let offset_fwd_ut = 1e6 * v_zero / slope_mv_mt
-let offset_rev_ut = 1e6 * v_rev / slope_mv_mt
 * The output still ramps where the result is read. read_ramp_ut_ns is its
 * rate over the last 20 ns of the first window, in field per ns of delay of
 * a sampler that reads it late.
 meas tran t_read when v(valid)=0.6 fall=1
 let t_early = t_read - 20n
 meas tran v_early find vout at=$&t_early
-let read_ramp_ut_ns = 1e6 * (v_zero - v_early) / 20 / slope_mv_mt
+* A run whose integrator stays saturated gives no slope; its offsets then
+* print 1e12 uT, a failing figure.
+if abs(slope_mv_mt) < 1e-6
+  let offset_fwd_ut   = 1e12
+  let offset_rev_ut   = 1e12
+  let read_ramp_ut_ns = 1e12
+else
+  let offset_fwd_ut   = 1e6 * v_zero / slope_mv_mt
+  let offset_rev_ut   = 1e6 * v_rev / slope_mv_mt
+  let read_ramp_ut_ns = 1e6 * (v_zero - v_early) / 20 / slope_mv_mt
+end
 print slope_mv_mt offset_fwd_ut offset_rev_ut read_ramp_ut_ns
 .endc
