@@ -223,8 +223,8 @@ below gives the outcome.
        2.51 V at tt (its cascode needs it below 2.53 V), 1.79 V at ss and
        2.98 V at ff, and the sink to 2.30, 1.58 and 2.77 V. The saturation
        limits were computed at tt only.
-     - pass at the spin edges; the hold cycle leaves 0.02 V at tt and is
-       listed in signoff/pending (hold_common_mode)
+     - pass at the spin edges; the hold cycle left 0.02 V at tt, and it
+       was removed later (section 6)
 
 4. Review of the First Transistor Build
 =======================================

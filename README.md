@@ -40,39 +40,47 @@ in spice/. The table below lists them.
 
 ## 2. Results
 
-Each row of signoff/hall_afe.limits.toml is listed below with its limit, its
-figure at each corner and whether it is met. The figures come from one run,
-"CI", which is `.ci/run` on a clean clone of commit c4a7a2e on 2026-12-23,
-unless the Run column names another. All figures are from the schematic.
-Nothing is drawn yet, so the gain and phase-margin rows, which the
+Each row of signoff/hall_afe.limits.toml, and each row of the project's own
+in signoff/hall_afe.toml, is listed below with its limit, its figure at each
+corner and whether it is met. The figures come from one run, "CI", which is
+`.ci/run` on a clean clone of commit 9bc6e49 on 2026-12-24 (with an empty
+HOME), unless the Run column names another; the CI run of fbbf90f gave the
+same figures. All figures are from the
+schematic. Nothing is drawn yet, so the gain and phase-margin rows, which the
 specification binds on extracted transistors, are met on the schematic only.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_85c | Status | Run |
 |---|---|---|---|---|---|---|
 | gain | >= 90 dB | 118.0 | 121.1 | 113.8 | met on the schematic | CI |
-| pm_diff | >= 55 deg | 151.8 | 134.6 | 161.1 | met on the schematic | CI |
-| pm_cm_amp | >= 45 deg | 61.3 | 67.2 | 54.1 | met on the schematic | CI |
-| pm_cm_bias | >= 45 deg | 92.5 | 92.2 | 92.7 | met on the schematic | CI |
-| startup | <= 50 us | 19.2 | 19.2 | 20.2 | met | CI |
+| pm_diff | >= 55 deg | 151.7 | 134.5 | 0 (no unity crossing) | pending | CI |
+| pm_cm_amp | >= 45 deg | 60.9 | 66.9 | 53.7 | met on the schematic | CI |
+| pm_cm_bias | >= 45 deg | 92.5 | 92.2 | 92.8 | met on the schematic | CI |
+| pm_cm_amp_reset (project) | >= 45 deg | 35.6 | 36.1 | 36.3 | pending | CI |
+| pm_cm_bias_reset (project) | >= 45 deg | 0 (no loop) | 0 | 0 | pending | CI |
+| startup | <= 50 us | 19.2 | 17.2 | 20.2 | met | CI |
 | slope_typical | 7.6 to 8.4 mV/mT, tt | 8.21 | | | met | CI |
-| slope | 6.5 to 10.5 mV/mT | 8.21 | 7.96 | 8.61 | met | CI |
-| offset | +-200 uT | -20402 | +3311 | -38434 | pending | CI |
-| offset_mismatch | +-200 uT, 10 samples | 5 of 10 saturate (slope near 0), the others -213, -65, +250, +74 and +169 mT | 4 of 10 saturate, 2 stop with "timestep too small" at vdd, the others -157, -78, +194 and +81 mT | | pending | CI |
-| ripple | <= 100 uT | 23.9 | 20.1 | 41.3 | met | CI |
-| test_mode | +-10 % | +12.6 | +13.3 | +12.2 | pending | CI |
-| power | <= 300 uW, tt | 219.7 | | | met | CI |
+| slope | 6.5 to 10.5 mV/mT | 8.21 | 7.96 | 8.62 | met | CI |
+| offset | +-200 uT | -45.9 | -21.4 | -77.1 | met | CI |
+| offset_mismatch | +-200 uT, 10 samples | 1 and 10 read +143 and -55 mT; 4 saturate, 2 in part, 1 gives no slope (1e12 printed), 1 stops in a reset after saturating | 1 and 10 read +170 and -81 mT; 3 saturate (one run void: co-simulation time reversal), 2 in part, 3 stop in a reset after saturating | | pending | CI |
+| ripple | <= 100 uT | 36.4 | 18.2 | 60.4 | met | CI |
+| test_mode | +-10 % | +2.04 | +1.62 | +2.49 | met | CI |
+| power | <= 300 uW, tt | 220.7 | | | met | CI |
 | noise (stretch) | reported, uT rms | 2163 | 1803 | 2445 | estimate from .noise | CI |
-| offset_clean (project, stretch) | +-160 uT | -22588 | -2350 | -51434 | not met, outside CI | `make records` of d712875 (doc/records/offset_clean.txt), before the switch control was rebuilt |
+| offset_clean (project, stretch) | +-160 uT | -46.9 | -23.6 | -77.1 | met, outside CI | `make records` of 2e9e63e (doc/records/offset_clean.txt): the circuit of CI, with a 50 ns step limit |
 | model_agree, nonlinearity | +-3 %, <= 0.2 %FS | - | - | - | pending, not built | - |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | 0, 0, >= 0 ns, >= 0 ns, 0 | - | | | pending, not built | - |
 
-Each offset figure is the larger of the two spin directions, with its sign.
-The forward and reverse offsets are -20.40 and +20.40 mT at tt, -3.30 and
-+3.31 mT at ss and -38.43 and +38.43 mT at ff, so nearly all of the offset
-follows the spin direction. Each mismatch figure is the larger of the two
-directions of its sample. The loop bench also gives the loop plateau, 1.11 at
-tt, 1.30 at ss and 0.98 at ff against the plan's 3, and pm_reset_deg, 74.9,
-75.4 and 74.6 degrees (CI).
+Each offset figure is the larger of the two spin directions, with its sign:
+forward and reverse read +18.8 and -45.9 uT at tt, -7.6 and -21.4 uT at ss
+and +52.4 and -77.1 uT at ff. The spin reverses with the chopper state, so
+the edge charge that follows the direction cancels over the window; before
+that the offsets were -20.4 mT at tt and -38.4 mT at ff. Each mismatch
+figure is the larger of the two directions of its sample, and signoff/pending
+gives each sample. The loop bench also gives the loop plateau, 1.11 at tt,
+1.30 at ss and 0.98 at ff against at least 1.5, and pm_reset_deg, 74.8, 75.3
+and 74.5 degrees (CI). pm_diff is read only above 400 kHz, ten times the corner of the
+loop bench's own DC path, and reads 0 at ff, where the loop gain stays below
+one there.
 
 ## 3. Use
 
@@ -117,12 +125,15 @@ ran with 50 and with 100 ns steps. The noise figure is an
 estimate from .noise with the switches held in spin phase 1 and chopper
 state A, because ngspice has no periodic noise analysis.
 
-The table below gives the CPU time of each bench at tt_3v3_27c, measured with
-`signoff sim` on 2026-12-23 while other runs shared the machine's eight
-cores (the number of runs in the Load column), so a run alone is faster.
-Commit eb2e0d9 has the undamped trapezoidal rule and 43d20f8 adds xmu = 0.45.
-The AC benches were measured on commit 548668c, whose amplifier and plates
-they share.
+The table below gives the CPU time of each bench at tt_3v3_27c. The rows of
+fbbf90f are copies of that CI run's slope deck run by ngspice on 2026-12-23,
+alone or beside one other run; the older rows were measured with
+`signoff sim` while other runs shared the machine's eight cores (the number
+of runs in the Load column), on the commits named, whose circuits differ
+from today's (eb2e0d9 and 43d20f8 keep the hold cycle, the dummy junctions
+and a 50 ns step limit). The AC benches were measured on commit 548668c,
+whose amplifier and plates they share. The other frame benches have not been
+timed on today's circuit.
 
 | Bench | Frames | CPU at tt | Commit | Load |
 |---|---|---|---|---|
@@ -131,20 +142,21 @@ they share.
 | noise | none (.noise) | 6 s | 548668c | up to 8 |
 | startup | 80 us from the supply ramp | 93 s | 43d20f8 | 5 |
 | power | start-up and 1 | 98 s | 43d20f8 | 5 |
-| slope | start-up and 2 | 177 s | eb2e0d9 | 1 |
-| slope | start-up and 2 | 204 s | 43d20f8 | 5 |
+| slope | start-up and 2 | 197 s | fbbf90f | 1 |
+| slope | start-up and 2 | 188 s | fbbf90f | 2 |
+| slope | start-up and 2 | 185 s | c4a7a2e | 2, beside the run above |
 | offset | start-up and 3 | 289 s | eb2e0d9 | 7 |
 | testmode | start-up and 4 | 388 s | eb2e0d9 | 7 |
 | ripple | start-up and 5 | 485 s | eb2e0d9 | 6 |
 
-The start-up alone costs 13 s, so a frame costs about 82 s of CPU at tt
-(the slope bench alone) and about 85 s at ss_3v0_m40c (185 s for its slope
-bench with six other runs), within the plan's 90 s and 180 s. Under the load
-of a CI run a frame at tt costs 94 to 96 s (the testmode, ripple and loaded
-slope runs above). The whole CI run took 21 minutes on a clean clone of
-c4a7a2e (1277 s for `make test`), and 26 minutes on one of 43d20f8, whose
-circuit and benches are the same. The 20 mismatch runs of the offset bench, 3 frames each, cost most
-of it. offset_clean runs outside CI, by `make records`.
+The start-up costs about 13 s, so a frame costs 88 to 92 s of CPU at tt on
+today's circuit, against the plan's 90 s (frame_cpu in signoff/pending). The
+circuit of c4a7a2e, whose frames measured 82 s in an earlier session, took
+185 s beside the 188 s run, so about 2 % of the difference is the circuit
+and the rest the machine on the day. The whole CI run took 22.5 minutes on
+a clean clone of 9bc6e49 (1353 s for `make test`) and 24.5 minutes on one of
+fbbf90f (1468 s). The 20 mismatch runs of the offset bench, 3 frames each,
+cost most of it. offset_clean runs outside CI, by `make records`.
 
 The project's own tests (`tclsh tests/run_tests.tcl`) cover the two post
 scripts in tools/, which fit the ripple shift and pick the worst offset, with

@@ -56,3 +56,4 @@ Each failure met while designing the front end is kept here with its cause and i
 | The loop bench read pm_diff 161 degrees at ff_3v6_85c, where the loop plateau is 0.98. | The crossing it read was the one that the bench's own 1 Mohm DC path makes with C_INT near 40 kHz. | pm_diff is read only above 400 kHz, from the unwrapped phase, and is 0 where the loop does not cross there: 0 at ff, 151.8 and 134.6 degrees at tt and ss (5565ce5). The common-mode loops keep a search from DC, since their gain is their own. |
 | In reset the amplifier's common-mode loop has 35.6 to 36.4 degrees of margin and the plate-bias loop a gain of 0.018, with no crossing (loop bench, new rows pm_cm_amp_reset and pm_cm_bias_reset, 5565ce5). | In reset the outputs drive the inputs and about 8.5 pF, and the amplifier's CMFB, not the plate-bias trim, holds INP and INN. | Not fixed; both rows are in signoff/pending. |
 | With gear in the ramp, one copy of the offset deck (seed 5 at ss_3v0_m40c) stopped at 36.28 us, in the first reset. | In the hold cycle the junctions opened and left the plates' bias without a DC path for its common mode. After the start-up's reset, in which the amplifier's CMFB holds INP and INN and supplies the plates' 4 uA of common-mode current, the source and sink fell to 0.31 and 0.11 V within 0.5 us, and the reset that followed drove the front end to 0.1 V under vdd. The shared review had removed the hold for the same reason (loops changed with the plates disconnected). | The frame follows the plan: reset in cycles 0 to 3, with the junctions following the phases, the window in cycles 4 to 67, and valid high in cycle 67, so that its fall, where rst rises, ends the window. The 62 copies then all ran to 44 us. The result is read from an output that still ramps with the chopped offset (read_timing in signoff/pending). |
+| In the CI run of fbbf90f four of the 20 mismatch runs stopped with "timestep too small" (tt sample 9 at 102.17 us, ss samples 3, 5 and 2 at 104.1, 103.3 and 170.8 us), and one gave no value (tt sample 8, "argument out of range for divide"). | The four stops fall in the reset that follows a saturated frame, where the front end runs to the rail (reset_entry); without the hold cycle the reset follows the window directly. Sample 8 saturated in both of its first two frames, so its slope was exactly 0. | The offset bench prints 1e12 uT, a failing figure, where the slope is 0. The reset after a saturated frame is not mended (reset_entry in signoff/pending). |
