@@ -46,11 +46,11 @@ set num_threads=1
 optran 0 0 0 100n 50u 0
 
 * Each margin is read from the unwrapped phase where the loop gain last falls
-* through unity above fmin, and stays 0, which fails its row, where the loop
-* does not cross there. For the integrating differential loop fmin is ten
-* times the 40 kHz corner that the bench's DC path (1 Mohm) makes with C_INT
+* through unity, and stays 0, which fails its row, if it never does. For the
+* integrating differential loop only crossings above fmin count, ten times
+* the 40 kHz corner that the bench's DC path (1 Mohm) makes with C_INT
 * (4 pF), so that a crossing made by the bench's own resistors is never read;
-* the other loops have a DC gain of their own, and fmin is 0 for them.
+* the other loops have a DC gain of their own.
 
 * differential loop in reset
 alter vprp acmag = 1
@@ -72,13 +72,12 @@ alter iprp acmag = 0
 alter iprn acmag = 0
 alter iprn acphase = 0
 let t = -1 / (1 - 1 / (2 * (ac1.i1 * v2 - ac1.v1 * i2) + ac1.v1 + i2))
-let fmin = 0
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
 let pm_reset_deg = 0
 let k = length(tmag) - 1
 while k > 0
-  if real(frequency[k - 1]) >= fmin and tmag[k - 1] >= 1 and tmag[k] < 1
+  if tmag[k - 1] >= 1 and tmag[k] < 1
     let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
     let pm_reset_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
     let k = 0
@@ -104,13 +103,12 @@ let i2 = (vprp#branch + vprn#branch) / 2
 alter iprp acmag = 0
 alter iprn acmag = 0
 let t = -1 / (1 - 1 / (2 * (ac3.i1 * v2 - ac3.v1 * i2) + ac3.v1 + i2))
-let fmin = 0
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
 let pm_cm_amp_reset_deg = 0
 let k = length(tmag) - 1
 while k > 0
-  if real(frequency[k - 1]) >= fmin and tmag[k - 1] >= 1 and tmag[k] < 1
+  if tmag[k - 1] >= 1 and tmag[k] < 1
     let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
     let pm_cm_amp_reset_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
     let k = 0
@@ -131,13 +129,12 @@ let v2 = v(snkb)
 let i2 = vprb#branch
 alter iprb acmag = 0
 let t = -1 / (1 - 1 / (2 * (ac5.i1 * v2 - ac5.v1 * i2) + ac5.v1 + i2))
-let fmin = 0
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
 let pm_cm_bias_reset_deg = 0
 let k = length(tmag) - 1
 while k > 0
-  if real(frequency[k - 1]) >= fmin and tmag[k - 1] >= 1 and tmag[k] < 1
+  if tmag[k - 1] >= 1 and tmag[k] < 1
     let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
     let pm_cm_bias_reset_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
     let k = 0
@@ -187,8 +184,8 @@ while k > 0
   end
 end
 
-* plateau as measured, the largest loop gain above five times the 40 kHz corner of the
-* bench's DC feedback
+* plateau as measured, the largest loop gain above five times the 40 kHz
+* corner of the bench's DC feedback
 let plateau = vecmax(tmag * (real(frequency) ge 200k))
 
 * amplifier common-mode loop
@@ -207,13 +204,12 @@ let i2 = (vprp#branch + vprn#branch) / 2
 alter iprp acmag = 0
 alter iprn acmag = 0
 let t = -1 / (1 - 1 / (2 * (ac9.i1 * v2 - ac9.v1 * i2) + ac9.v1 + i2))
-let fmin = 0
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
 let pm_cm_amp_deg = 0
 let k = length(tmag) - 1
 while k > 0
-  if real(frequency[k - 1]) >= fmin and tmag[k - 1] >= 1 and tmag[k] < 1
+  if tmag[k - 1] >= 1 and tmag[k] < 1
     let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
     let pm_cm_amp_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
     let k = 0
@@ -234,13 +230,12 @@ let v2 = v(snkb)
 let i2 = vprb#branch
 alter iprb acmag = 0
 let t = -1 / (1 - 1 / (2 * (ac11.i1 * v2 - ac11.v1 * i2) + ac11.v1 + i2))
-let fmin = 0
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
 let pm_cm_bias_deg = 0
 let k = length(tmag) - 1
 while k > 0
-  if real(frequency[k - 1]) >= fmin and tmag[k - 1] >= 1 and tmag[k] < 1
+  if tmag[k - 1] >= 1 and tmag[k] < 1
     let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
     let pm_cm_bias_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
     let k = 0

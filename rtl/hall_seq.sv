@@ -88,11 +88,12 @@ module hall_seq (
             test_pol <= test_frame && test_previous && !test_pol;
 
     // Spin phase, one cycle ahead. The spin runs in the frame's direction
-    // while the chopper is in state A and against it in state B, so the
-    // charge that every spin edge leaves on INP and INN, whose sign follows
-    // the direction of the step, is demodulated with alternating sign and
-    // cancels over the window (32 forward and 32 reverse edges in it,
-    // counting its first, each between neighbouring phases).
+    // while the chopper is in state A and against it in state B. The charge
+    // that a spin edge leaves on INP and INN integrates with the same sign in
+    // both chopper states, and the part of it whose sign follows the
+    // direction of the step cancels because the window holds 32 forward and
+    // 32 reverse edges (counting its first, each between neighbouring
+    // phases).
     logic [3:0] phase_next;
     logic       reverse_next;
 
