@@ -153,9 +153,13 @@ The start-up costs about 13 s, so a frame costs 88 to 92 s of CPU at tt on
 today's circuit, against the plan's 90 s (frame_cpu in signoff/pending). The
 circuit of c4a7a2e, whose frames measured 82 s in an earlier session, took
 185 s beside the 188 s run, so about 2 % of the difference is the circuit
-and the rest the machine on the day. The whole CI run took 22.5 minutes on
-a clean clone of 9bc6e49 (1353 s for `make test`) and 24.5 minutes on one of
-fbbf90f (1468 s). The 20 mismatch runs of the offset bench, 3 frames each,
+and the rest the machine on the day. The whole CI run took 21.5 minutes on
+a clean clone of f1ce721 (1288 s for `make test`, `bash .ci/run` as given),
+22.5 minutes on one of 9bc6e49 (1353 s) and 24.5 minutes on one of fbbf90f
+(1468 s). f1ce721 changes against 9bc6e49 only the loop bench's crossing
+search, where it is the same for every loop but the integrating one, and a
+comment in the sequencer; its failed rows read as in the table, and its met
+rows were not printed by that run. The 20 mismatch runs of the offset bench, 3 frames each,
 cost most of it. offset_clean runs outside CI, by `make records`.
 
 The project's own tests (`tclsh tests/run_tests.tcl`) cover the two post
