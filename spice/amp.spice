@@ -9,12 +9,16 @@
 + chop chopb rst rstb
 
 * choppers and amplifier
+* The output chopper sits at the first stage's high-impedance outputs, ahead
+* of the followers, so every device of the first stage is chopped. The Miller
+* capacitors return to the follower side (fgp, fgn), where they keep their
+* sign in both chopper states.
 xchin  vdd vss inp inn gp gn chop chopb chopper
-xota   vdd vss ibias gp gn dp dn fp fn cmc drvp drvn ota
-xchfd  vdd vss dp dn fp fn chop chopb chopper
+xota   vdd vss ibias pb gp gn o1p o1n fgp fgn cmc drvp drvn ota
+xchout vdd vss o1p o1n fgp fgn chop chopb chopper
 
 * common mode
-xcmfb  vdd vss ibias vcm outp outn cmc cmfb
+xcmfb  vdd vss ibias pb vcm outp outn cmc cmfb
 
 * integrating capacitors
 xint   vdd vss sinp sinn outp outn vcm rst rstb integ_cap
