@@ -8,6 +8,12 @@
 .param dr_plate = 17.56
 .include common/phase1.inc
 
+* junctions of phase 1 closed
+vjunc  junc_src  0 {vdd}
+rjunc  junc_src  junc  1k
+vjuncb juncb_src 0 0
+rjuncb juncb_src juncb 1k
+
 * reset asserted, the runs in integration alter these four
 rrsth  hi rst 1k
 rrstl  lo rst 1e12
@@ -30,8 +36,8 @@ iprb   0 snkb dc 0 ac 0
 
 * The integrating configuration has no DC path around the amplifier, and the
 * plate offset would drive it to a rail. These resistors hold its operating
-* point near the reset one. They act below about 40 kHz (1 Mohm with the
-* 4 pF of C_INT), far under every crossing.
+* point near the reset one. They act below about 30 kHz (1 Mohm with the
+* 5.3 pF of C_INT), far under every crossing.
 rfbn   outn inp 1meg
 rfbp   outp inn 1meg
 
@@ -48,8 +54,8 @@ optran 0 0 0 100n 50u 0
 * Each margin is read from the unwrapped phase where the loop gain last falls
 * through unity, and stays 0, which fails its row, if it never does. For the
 * integrating differential loop only crossings above fmin count, ten times
-* the 40 kHz corner that the bench's DC path (1 Mohm) makes with C_INT
-* (4 pF), so that a crossing made by the bench's own resistors is never read;
+* the 30 kHz corner that the bench's DC path (1 Mohm) makes with C_INT
+* (5.3 pF), so that a crossing made by the bench's own resistors is never read;
 * the other loops have a DC gain of their own.
 
 * differential loop in reset
@@ -169,7 +175,7 @@ alter iprp acmag = 0
 alter iprn acmag = 0
 alter iprn acphase = 0
 let t = -1 / (1 - 1 / (2 * (ac7.i1 * v2 - ac7.v1 * i2) + ac7.v1 + i2))
-let fmin = 10 / (2 * pi * 1meg * 4p)
+let fmin = 10 / (2 * pi * 1meg * 5.3p)
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
 let pm_diff_deg = 0
@@ -184,9 +190,9 @@ while k > 0
   end
 end
 
-* plateau as measured, the largest loop gain above five times the 40 kHz
+* plateau as measured, the largest loop gain above five times the 30 kHz
 * corner of the bench's DC feedback
-let plateau = vecmax(tmag * (real(frequency) ge 200k))
+let plateau = vecmax(tmag * (real(frequency) ge 150k))
 
 * amplifier common-mode loop
 alter vprp acmag = 1
@@ -244,6 +250,50 @@ while k > 0
   end
 end
 
+* differential loop with the junctions open, C_INT alone as feedback
+* With the plates off, rfbn and rfbp still turn the loop over with C_INT
+* below about 30 kHz, so here too only a crossing above fmin is read, and
+* that one is the amplifier's own.
+let vdd_level = @vsup[dc]
+set vdd_level = $&vdd_level
+alter vjunc dc = 0
+alter vjuncb dc = $vdd_level
+alter vprp acmag = 1
+alter vprn acmag = 1
+alter vprn acphase = 180
+ac dec 15 1k 1g
+let v1 = (v(drvp) - v(drvn)) / 2
+let i1 = (vprp#branch - vprn#branch) / 2
+alter vprp acmag = 0
+alter vprn acmag = 0
+alter vprn acphase = 0
+alter iprp acmag = 1
+alter iprn acmag = 1
+alter iprn acphase = 180
+ac dec 15 1k 1g
+let v2 = (v(drvp) - v(drvn)) / 2
+let i2 = (vprp#branch - vprn#branch) / 2
+alter iprp acmag = 0
+alter iprn acmag = 0
+alter iprn acphase = 0
+alter vjunc dc = $vdd_level
+alter vjuncb dc = 0
+let t = -1 / (1 - 1 / (2 * (ac13.i1 * v2 - ac13.v1 * i2) + ac13.v1 + i2))
+let fmin = 10 / (2 * pi * 1meg * 5.3p)
+let tmag = mag(t)
+let tph = 180 / pi * cph(t)
+let pm_hold_deg = 0
+let k = length(tmag) - 1
+while k > 0
+  if real(frequency[k - 1]) >= fmin and tmag[k - 1] >= 1 and tmag[k] < 1
+    let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
+    let pm_hold_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
+    let k = 0
+  else
+    let k = k - 1
+  end
+end
+
 setplot new
 let pm_diff_deg          = ac8.pm_diff_deg
 let pm_cm_amp_deg        = ac10.pm_cm_amp_deg
@@ -254,5 +304,7 @@ let pm_cm_amp_reset_deg  = ac4.pm_cm_amp_reset_deg
 let pm_cm_bias_reset_deg = ac6.pm_cm_bias_reset_deg
 print pm_diff_deg pm_cm_amp_deg pm_cm_bias_deg plateau pm_reset_deg
 print pm_cm_amp_reset_deg pm_cm_bias_reset_deg
+let pm_hold_deg          = ac14.pm_hold_deg
+print pm_hold_deg
 .endc
 .end

@@ -12,6 +12,12 @@
 * plates balanced, no field
 .param dr_plate = 0
 .include common/phase1.inc
+
+* junctions of phase 1 closed
+vjunc  junc_src  0 {vdd}
+rjunc  junc_src  junc  1k
+vjuncb juncb_src 0 0
+rjuncb juncb_src juncb 1k
 vsnk   snkb snk 0
 
 * integrator as in hall_afe, INP on the inverting side, 1 pF on each output

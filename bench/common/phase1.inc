@@ -3,8 +3,9 @@
 * ----------------------------------------------------------------------------
 * The switch gates are driven from the bench through 1 kohm, so the loop and
 * noise benches need no sequencer. A bench sets dr_plate, adds its own
-* amplifier on inp, inn and vcm, and joins snkb to snk (directly or through a
-* probe).
+* amplifier on inp, inn and vcm, joins snkb to snk (directly or through a
+* probe), and drives junc and juncb, the junction enable of phase 1 and its
+* complement, through 1 kohm.
 
 .param vdd = 3.3
 
@@ -26,7 +27,7 @@ npa    pa1 pa2 pa3 pa4 0 plate
 npb    pb1 pb2 pb3 pb4 0 plate
 xspin  vdd 0 pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn tinp tinn
 +      high low high low low high low high
-+      high low low high low high low high spin_matrix
++      junc juncb low high low high low high spin_matrix
 
 * bias, references, test mirror off
 xbias  vdd 0 iref src snkb inp inn vcm iamp tbias plate_bias

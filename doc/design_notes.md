@@ -57,3 +57,17 @@ Each failure met while designing the front end is kept here with its cause and i
 | In reset the amplifier's common-mode loop has 35.6 to 36.4 degrees of margin and the plate-bias loop a gain of 0.018, with no crossing (loop bench, new rows pm_cm_amp_reset and pm_cm_bias_reset, 5565ce5). | In reset the outputs drive the inputs and about 8.5 pF, and the amplifier's CMFB, not the plate-bias trim, holds INP and INN. | Not fixed; both rows are in signoff/pending. |
 | With gear in the ramp, one copy of the offset deck (seed 5 at ss_3v0_m40c) stopped at 36.28 us, in the first reset. | In the hold cycle the junctions opened and left the plates' bias without a DC path for its common mode. After the start-up's reset, in which the amplifier's CMFB holds INP and INN and supplies the plates' 4 uA of common-mode current, the source and sink fell to 0.31 and 0.11 V within 0.5 us, and the reset that followed drove the front end to 0.1 V under vdd. The shared review had removed the hold for the same reason (loops changed with the plates disconnected). | The frame follows the plan: reset in cycles 0 to 3, with the junctions following the phases, the window in cycles 4 to 67, and valid high in cycle 67, so that its fall, where rst rises, ends the window. The 62 copies then all ran to 44 us. The result is read from an output that still ramps with the chopped offset (read_timing in signoff/pending). |
 | In the CI run of fbbf90f four of the 20 mismatch runs stopped with "timestep too small" (tt sample 9 at 102.17 us, ss samples 3, 5 and 2 at 104.1, 103.3 and 170.8 us), and one gave no value (tt sample 8, "argument out of range for divide"). | The four stops fall in the reset that follows a saturated frame, where the front end runs to the rail (reset_entry); without the hold cycle the reset follows the window directly. Sample 8 saturated in both of its first two frames, so its slope was exactly 0. | The offset bench prints 1e12 uT, a failing figure, where the slope is 0. The reset after a saturated frame is not mended (reset_entry in signoff/pending). |
+
+## 4. Amplifier with the Whole First Stage Chopped
+
+The output chopper now sits at the first stage's high-impedance outputs (o1p, o1n) ahead of the followers, with the Miller capacitors returned to the follower gates (fgp, fgn), so every device of the folded-cascode first stage is chopped. The rows below are the failures met while the amplifier was rebuilt, in the order they were met (hand runs of the amplifier in copies of the amp_ac and loop decks, outside the repository, unless a run is named).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Arrangement (b), crossings at the folding nodes, the fold sinks and the loads, leaves an unchopped residual far above 30 nV (hand calculation). | A threshold step dV of a cascode moves its folding node by dV, and the fold sink and input pair drain then pass dV (g_ds,sink + g_ds,pair) into the output, unchopped. With 0.16 uS at the folding node and gm1 of 110 uS that is about 1.5 uV at the sense port per mV of cascode mismatch. | Arrangement (a): the output chopper at o1 ahead of the followers, so that the residual is the second stage's offset over the first-stage gain A1 alone. |
+| With long fold sinks (8u/8u) and 3 um cascodes the first-stage gain A1 stayed at 96 dB, so the second stage's offset (about 3 mV sigma) over A1 would leave about 50 nV. | The fold sinks' output conductance at their 0.47 V drain, with an unboosted cascode gain of about 280. | Regulated NMOS cascodes: a 2u/2u device on each folding node drives its cascode gate, 1 uA each. A1 reads 107.0, 109.1 and 111.4 dB at ss, tt and ff, and the small, fast followers and second-stage inputs stay. |
+| The amplifier latched with its outputs at vdd and its input pair cut off, in copies of the amp_ac deck at tt and at ss_3v0_m40c. The outputs pulled vcm up through the bench's 1 Mohm feedback paths, and vcm pulled the inputs above the input pair's range. | At full common-mode error the CMFB's diode took the whole error-amplifier tail, so the loads could source at most twice their nominal current, less than the fold sinks take with the input pair off. | The CMFB's error amplifier carries 10 uA, and 3 uA of it comes from PMOS sources (MS1, MS2) into each diode node, so that the diode carries 2 uA at balance and up to 7 uA at full error. The loads can then source 17.5 uA against 11.8 uA in each fold sink, and none of the copies latched at tt, ss_3v0_m40c or ff_3v6_85c. |
+| The output common mode sat 22 mV above vcm at ss_3v0_m40c (copy of amp_ac). | Proportional CMFB with a 2u/7u error pair: too little transconductance for the load current the corner asks for. | Error pair 2u/4u: +3.8 mV at ss, -7.9 mV at ff (copies of amp_ac), with pm_cm_amp 68.2 and 51.4 degrees there (copies of the loop deck). |
+| The margin with the junctions open, pm_hold, read 1.2, 4.9 and -4.2 degrees at tt, ss and ff on the first cut of this amplifier (loop bench). | In the hold configuration the feedback is C_INT alone, a unity-gain loop that crosses at about 25 MHz, while the second stage's pole gm5/C_L (246 uS into about 1.4 pF) sits near 28 MHz and the cascode, follower and chopper poles add more phase. | Three attempts, recorded in the next row. The row pm_hold stays in signoff/pending. |
+| pm_hold after three attempts: 27, 16 and 23 degrees at tt, ss and ff (copies of the loop deck at C_INT 4.0 pF; 22.8 at ff with C_INT 5.3 pF, signoff sim). | Attempt 1: the nulling resistor from 4.9 to 15.6 kohm, whose zero gives back phase below the crossing (21, - and 18 degrees at tt, ss and ff; 26 and 39 kohm move the crossing up and lose it again). Attempt 2: a faster gain boost (2 uA) and a larger second-stage input: +3 degrees, and the larger input device moved the crossing up. Attempt 3: a larger Miller capacitor (with the faster boost, 41 and 38 degrees at tt and ff with 21 um, 55 and 52 degrees with 24 um), which lowers the plateau below 1.5 at ff after C_INT is trimmed, and a differential capacitor across INP and INN (33 to 44 degrees with 2 pF), which loads the output through C_INT as much as it cuts the feedback factor. | The Miller capacitor stays at 19 um, the largest that keeps the plateau above 1.5 at every corner. Reaching 55 degrees needs the second stage's pole near 45 MHz, about 400 uS of gm5, which the power row (288 uW of 300 at tt) does not leave. |
+| The first build's C_INT of 4.0 pF gave 9.90 mV/mT at tt with the new amplifier (signoff sim). | The plateau rose from 1.11 to 1.54, so the velocity term G_D/omega_u shrank. | C_INT is 16 units of 0.33 pF a side (5.3 pF): 7.97 mV/mT at tt and 7.60 at ss_3v0_m40c (signoff sim), plateau 1.77 at ff_3v6_85c and 2.38 at ss. |
