@@ -360,14 +360,18 @@ corner as CI does.
        -38.43 and +38.43 mT at ff); with gear at tt +36.5 and -37.7 uT
    * - Second stage too poor for the new chopper place
      - serious
-     - Not done.
-     - amp_offset
-     - open
+     - The output chopper moved ahead of the followers, so the second
+       stage's offset is divided by the first-stage gain, raised to 107 to
+       111 dB by regulated fold cascodes (section 7).
+     - amp_offset, offset_mismatch
+     - see section 7
    * - Output swing too small for the chopper spur
      - serious
-     - Not done.
-     - gain against swing at ss (not built), offset_mismatch
-     - open
+     - Low-voltage cascode bias from long single diodes in place of the
+       stacked diodes.
+     - amp_ac (gain_swing), offset_mismatch
+     - gain with each output 0.6 V from vcm 149.6 dB at tt and 150.0 dB at
+       ss_3v0_m40c (signoff sim on e457c01)
    * - The loop bench reads a margin where the loop never crosses
      - serious
      - pm_diff is read above ten times the DC path's 40 kHz corner, from
@@ -394,3 +398,81 @@ and the reset that followed ran the front end to the rail, where copies of
 the offset deck stopped with "timestep too small". The frame now follows the
 plan (reset in cycles 0 to 3, the result read at the end of cycle 67), and
 the case of section 2 stands open as read_timing in signoff/pending.
+
+7. Review of the Third Landing
+==============================
+
+The third landing was read as a whole and run on a clean clone, and the
+revised plan was worked through by hand. The table keeps each finding with
+its fix and the test or run that covers it. Findings 4 to 7 and the minor
+ones belong to the frame, the plate and the trim, which are not rebuilt yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 26 20 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - The first stage is still half outside the chopper: the fold
+       sinks, cascodes and loads are unchopped, and most mismatch samples
+       saturate.
+     - serious
+     - Arrangement (a): the output chopper at the first stage's
+       high-impedance outputs ahead of the followers, Miller capacitors
+       on the follower gates, regulated fold cascodes for a first-stage
+       gain of 107 to 111 dB. Arrangement (b) leaves each cascode's
+       threshold step times the folding node's conductance unchopped
+       (doc/design_notes.md, section 4).
+     - amp_offset over ten samples at tt and ss; offset_mismatch
+     - residual within 17 nV in the ten samples at tt and ss (amp_offset,
+       hand runs of the bench on the amplifier of ea38845), chopped offset
+       sigma 1.18 mV at tt; offset_mismatch: every sample converts, two of
+       ten within 200 uT at tt (signoff sim on ea38845), see signoff/pending
+   * - Each chopper edge leaves a charge that no held-state bench sees.
+     - serious
+     - Not done here: the junction-open slots with clamps belong to the
+       frame. amp_offset clocks the chopper for one window with and
+       without a 30 ns junction-open slot around each edge.
+     - amp_offset (window_ut, window_slot_ut)
+     - nominal: 0.0068 and -0.135 uT at tt, 0.010 and -0.129 uT at ss,
+       -0.339 and -0.445 uT at ff; with mismatch the plates held in one
+       phase add their switches' unspun offset, so that only the
+       difference of the two windows is the edges' share (about 160 uT in
+       sample 1 at tt)
+   * - Lighter compensation in integration loses the hold and the slots.
+     - serious
+     - The plateau comes from first-stage gm (14 uA tail, 64u/1u pair in
+       weak inversion); the compensation was raised, not lowered, and a
+       nulling resistor of 15.6 kohm gives back phase.
+     - loop (pm_hold_deg, pm_reset_deg) at every corner
+     - pm_hold 25.9, 15.4 and 22.8 deg at tt, ss and ff against 55 (not
+       met, signoff/pending), pm_reset 81.2, 86.6 and 77.0 deg (signoff
+       sim on ea38845)
+   * - The result is read from a ramping output.
+     - serious
+     - Not done (hold cycle).
+     - offset (read_ramp_ut_ns)
+     - open (read_timing)
+   * - Two loops own the input common mode in reset.
+     - serious
+     - Not done (trim held in reset).
+     - loop (pm_cm_bias_reset)
+     - open
+   * - No bench shows recovery from overrange.
+     - serious
+     - Not done (overrange bench).
+     - overrange (not built)
+     - open (reset_entry)
+   * - The effective capacitance mixed two plateaus.
+     - serious
+     - Not done (model).
+     - model_agree (not built)
+     - open
+
+Minor findings: the mirror bench has no row (not done), ten xschem cells
+were grids of labelled devices (ota, chopper, cmfb and integ_cap are now
+wired; plate_bias, tgate, test_mirror, level_shift, skew_shift and vcm_gen
+are not), and the frame decks carried the history of their runs (not done).

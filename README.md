@@ -8,7 +8,10 @@ junctions of the sense terminals reach a chopper-stabilised integrator, which
 collects only the Hall currents on C_INT for 64 us. Spinning removes the
 plates' own offset, chopping removes the amplifier offset that the plate
 conductance turns into current, and a reset with offset storage keeps the
-rest out of the result. The target is 8 mV/mT over a full scale of +-10 mT
+rest out of the result. The amplifier's whole first stage, a folded cascode
+with regulated cascodes, sits between the input chopper and an output
+chopper ahead of the source followers, so only the second stage's offset
+divided by the first stage's gain of about 110 dB is left unchopped. The target is 8 mV/mT over a full scale of +-10 mT
 at 3.0 to 3.6 V and -40 to 85 C. A phase sequencer in SystemVerilog runs the
 68-cycle frame from a 1 MHz clock, and a test mode adds a mirror current
 equal to 5 mT so that the whole path can be checked without a magnet.
@@ -18,8 +21,8 @@ equal to 5 mT so that the whole path can be checked without a magnet.
 ```
  vdd ── plate_bias: PMOS cascode 36 uA ──┐
                                          A plate ──┐  links, 18 uA each
- iref ─ bias mirrors          spin_matrix│           junctions ─ INP ─ chopper ─ ota ─ SF ─ 2nd stage ─ outp
-                                         B plate ──┘             INN ─ chopper ─ ota ─ SF ─ 2nd stage ─ outn
+ iref ─ bias mirrors          spin_matrix│           junctions ─ INP ─ chopper ─ 1st stage ─ chopper ─ SF ─ 2nd stage ─ outp
+                                         B plate ──┘             INN ─ chopper ─ 1st stage ─ chopper ─ SF ─ 2nd stage ─ outn
  vss ── NMOS cascode 0.9 x 36 uA + common-mode trim       integ_cap: C_INT, reset with offset storage
                  test_mirror ±2.7 nA ─ test switches ─ B terminal of the pairs on INP, INN    cmfb ── vcm_gen
  hall_seq (1.2 V) ── bias_latch / junc_latch / skew_shift ── pair_drive ── switch gates,  level_shift ── chopper, test
@@ -33,7 +36,7 @@ in spice/. The table below lists them.
 | hall_afe | SPICE | top level, ports as in the architecture |
 | spin_matrix | SPICE | bias, link and junction switches of the twin plates, and the test switches on the B terminals |
 | spin_ctrl | SPICE | bias and junction latches (1.2 V phases to vdd), reset shifter, gate drivers and level shifters |
-| amp | SPICE | input chopper, ota, folded chopper, cmfb and integ_cap |
+| amp | SPICE | input chopper, ota, output chopper at the first stage's outputs ahead of the followers, cmfb and integ_cap |
 | plate_bias, tgate, ota, chopper, cmfb, integ_cap, test_mirror, level_shift, skew_shift, bias_latch, junc_latch, pair_drive, vcm_gen | xschem | leaf cells |
 | hall_plate | Verilog-A | plate model with four sides and two diagonals, compiled by OpenVAF (the eight-resistor form is not built yet) |
 | hall_seq | SystemVerilog | 68-cycle phase sequencer, run in the benches through d_cosim and Icarus |
