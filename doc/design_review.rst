@@ -370,8 +370,8 @@ corner as CI does.
      - Low-voltage cascode bias from long single diodes in place of the
        stacked diodes.
      - amp_ac (gain_swing), offset_mismatch
-     - gain with each output 0.6 V from vcm 149.6 dB at tt and 150.0 dB at
-       ss_3v0_m40c (signoff sim on e457c01)
+     - gain with each output 0.6 V from vcm 149.6, 150.0 and 149.0 dB at
+       tt, ss_3v0_m40c and ff_3v6_85c (CI run of 3bd45f6)
    * - The loop bench reads a margin where the loop never crosses
      - serious
      - pm_diff is read above ten times the DC path's 40 kHz corner, from
@@ -427,10 +427,10 @@ ones belong to the frame, the plate and the trim, which are not rebuilt yet.
        threshold step times the folding node's conductance unchopped
        (doc/design_notes.md, section 4).
      - amp_offset over ten samples at tt and ss; offset_mismatch
-     - residual within 17 nV in the ten samples at tt and ss (amp_offset,
-       hand runs of the bench on the amplifier of ea38845), chopped offset
-       sigma 1.18 mV at tt; offset_mismatch: every sample converts, two of
-       ten within 200 uT at tt (signoff sim on ea38845), see signoff/pending
+     - residual -6.0 to +11.5 nV at tt and -8.6 to +16.4 nV at ss over the
+       ten samples, chopped offset -971 to +2971 uV (amp_offset, CI run of
+       3bd45f6); offset_mismatch: every sample converts, 3 of 10 within
+       200 uT at tt and 3 of 10 at ss (same run), see signoff/pending
    * - Each chopper edge leaves a charge that no held-state bench sees.
      - serious
      - Not done here: the junction-open slots with clamps belong to the
@@ -438,10 +438,10 @@ ones belong to the frame, the plate and the trim, which are not rebuilt yet.
        without a 30 ns junction-open slot around each edge.
      - amp_offset (window_ut, window_slot_ut)
      - nominal: 0.0068 and -0.135 uT at tt, 0.010 and -0.129 uT at ss,
-       -0.339 and -0.445 uT at ff; with mismatch the plates held in one
-       phase add their switches' unspun offset, so that only the
-       difference of the two windows is the edges' share (about 160 uT in
-       sample 1 at tt)
+       -0.339 and -0.445 uT at ff (CI run of 3bd45f6); with mismatch the
+       plates held in one phase add their switches' unspun offset, so that
+       only the difference of the two windows is the edges' share (about
+       160 uT in sample 1 at tt, a hand run of the bench)
    * - Lighter compensation in integration loses the hold and the slots.
      - serious
      - The plateau comes from first-stage gm (14 uA tail, 64u/1u pair in
@@ -449,8 +449,8 @@ ones belong to the frame, the plate and the trim, which are not rebuilt yet.
        nulling resistor of 15.6 kohm gives back phase.
      - loop (pm_hold_deg, pm_reset_deg) at every corner
      - pm_hold 25.9, 15.4 and 22.8 deg at tt, ss and ff against 55 (not
-       met, signoff/pending), pm_reset 81.2, 86.6 and 77.0 deg (signoff
-       sim on ea38845)
+       met, signoff/pending), pm_reset 81.2, 86.6 and 77.0 deg (CI run of
+       3bd45f6)
    * - The result is read from a ramping output.
      - serious
      - Not done (hold cycle).

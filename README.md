@@ -46,44 +46,54 @@ in spice/. The table below lists them.
 Each row of signoff/hall_afe.limits.toml, and each row of the project's own
 in signoff/hall_afe.toml, is listed below with its limit, its figure at each
 corner and whether it is met. The figures come from one run, "CI", which is
-`.ci/run` on a clean clone of commit 9bc6e49 on 2026-12-24 (with an empty
-HOME), unless the Run column names another; the CI run of fbbf90f gave the
-same figures. All figures are from the
-schematic. Nothing is drawn yet, so the gain and phase-margin rows, which the
-specification binds on extracted transistors, are met on the schematic only.
+`.ci/run` on a clean clone of commit 3bd45f6 on 2026-12-24 (with an empty
+HOME), unless the Run column names another. That run ended SIGNOFF FAIL only
+because signoff/pending still held a row for the stretch row nonlinearity,
+under which nothing fails; the row was removed. All figures are from the
+schematic. Nothing is drawn yet, so the gain and phase-margin rows, which
+the specification binds on extracted transistors, are met on the schematic
+only.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_85c | Status | Run |
 |---|---|---|---|---|---|---|
-| gain | >= 90 dB | 118.0 | 121.1 | 113.8 | met on the schematic | CI |
-| pm_diff | >= 55 deg | 151.7 | 134.5 | 0 (no unity crossing) | pending | CI |
-| pm_cm_amp | >= 45 deg | 60.9 | 66.9 | 53.7 | met on the schematic | CI |
-| pm_cm_bias | >= 45 deg | 92.5 | 92.2 | 92.8 | met on the schematic | CI |
-| pm_cm_amp_reset (project) | >= 45 deg | 35.6 | 36.1 | 36.3 | pending | CI |
+| gain | >= 90 dB | 149.6 | 150.0 | 149.0 | met on the schematic | CI |
+| gain_swing (project) | >= 100 dB, outputs 0.6 V from vcm | 149.6 | 150.0 | 149.0 | met | CI |
+| cm_out (project) | +-10 mV from vcm | -3.3 | +4.2 | -8.0 | met | CI |
+| pm_diff | >= 55 deg | 115.4 | 113.4 | 117.9 | met on the schematic | CI |
+| pm_cm_amp | >= 45 deg | 60.0 | 68.2 | 51.4 | met on the schematic | CI |
+| pm_cm_bias | >= 45 deg | 92.8 | 92.4 | 93.1 | met on the schematic | CI |
+| pm_hold (project) | >= 55 deg | 25.9 | 15.4 | 22.8 | pending | CI |
+| pm_cm_amp_reset (project) | >= 45 deg | 37.6 | 67.1 | 35.2 | pending | CI |
 | pm_cm_bias_reset (project) | >= 45 deg | 0 (no loop) | 0 | 0 | pending | CI |
-| startup | <= 50 us | 19.2 | 17.2 | 20.2 | met | CI |
-| slope_typical | 7.6 to 8.4 mV/mT, tt | 8.21 | | | met | CI |
-| slope | 6.5 to 10.5 mV/mT | 8.21 | 7.96 | 8.62 | met | CI |
-| offset | +-200 uT | -45.9 | -21.4 | -77.1 | met | CI |
-| offset_mismatch | +-200 uT, 10 samples | 1 and 10 read +143 and -55 mT; 4 saturate, 2 in part, 1 gives no slope (1e12 printed), 1 stops in a reset after saturating | 1 and 10 read +170 and -81 mT; 3 saturate (one run void: co-simulation time reversal), 2 in part, 3 stop in a reset after saturating | | pending | CI |
-| ripple | <= 100 uT | 36.4 | 18.2 | 60.4 | met | CI |
-| test_mode | +-10 % | +2.04 | +1.62 | +2.49 | met | CI |
-| power | <= 300 uW, tt | 220.7 | | | met | CI |
-| noise (stretch) | reported, uT rms | 2163 | 1803 | 2445 | estimate from .noise | CI |
-| offset_clean (project, stretch) | +-160 uT | -46.9 | -23.6 | -77.1 | met, outside CI | `make records` of 2e9e63e (doc/records/offset_clean.txt): the circuit of CI, with a 50 ns step limit |
+| startup | <= 50 us | 15.2 | 20.2 | 11.2 | met | CI |
+| slope_typical | 7.6 to 8.4 mV/mT, tt | 7.97 | | | met | CI |
+| slope | 6.5 to 10.5 mV/mT | 7.97 | 7.56 | 8.52 | met | CI |
+| offset | +-200 uT | -16.6 | -25.1 | -25.8 | met | CI |
+| offset_mismatch | +-200 uT, 10 samples | -554.7 to +629.7; 3 of 10 within | -1250.7 to +591.2; 3 of 10 within | | pending | CI |
+| amp_residual (project) | +-0.03 uV, 10 samples | -0.0060 to +0.0115 | -0.0086 to +0.0164 | | met | CI |
+| amp_chopped (project, stretch) | reported, uV, 10 samples | -971 to +2971 | -903 to +2933 | | reported | CI |
+| amp_window, amp_window_slot (project, stretch) | reported, uT | +0.007, -0.135 | +0.010, -0.129 | -0.339, -0.445 | reported | CI |
+| ripple | <= 100 uT | 38.2 | 23.4 | 60.2 | met | CI |
+| test_mode | +-10 % | +1.87 | +1.54 | +2.38 | met | CI |
+| power | <= 300 uW, tt | 288.6 | | | met | CI |
+| noise (stretch) | reported, uT rms | 1279 | 1064 | 1457 | estimate from .noise | CI |
+| offset_clean (project, stretch) | +-160 uT | -19.1 | -27.6 | -26.7 | met, outside CI | `make records` of 3bd45f6 (doc/records/offset_clean.txt) |
 | model_agree, nonlinearity | +-3 %, <= 0.2 %FS | - | - | - | pending, not built | - |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | 0, 0, >= 0 ns, >= 0 ns, 0 | - | | | pending, not built | - |
 
 Each offset figure is the larger of the two spin directions, with its sign:
-forward and reverse read +18.8 and -45.9 uT at tt, -7.6 and -21.4 uT at ss
-and +52.4 and -77.1 uT at ff. The spin reverses with the chopper state, so
-the edge charge that follows the direction cancels over the window; before
-that the offsets were -20.4 mT at tt and -38.4 mT at ff. Each mismatch
-figure is the larger of the two directions of its sample, and signoff/pending
-gives each sample. The loop bench also gives the loop plateau, 1.11 at tt,
-1.30 at ss and 0.98 at ff against at least 1.5, and pm_reset_deg, 74.8, 75.3
-and 74.5 degrees (CI). pm_diff is read only above 400 kHz, ten times the corner of the
-loop bench's own DC path, and reads 0 at ff, where the loop gain stays below
-one there.
+forward and reverse read -8.8 and -16.6 uT at tt, -25.1 and +2.1 uT at ss
+and +2.4 and -25.8 uT at ff. signoff/pending gives each mismatch sample.
+With the whole first stage chopped every mismatch sample now converts (the
+first build saturated in most of them), and the amplifier's own unchopped
+residual stays within 16.4 nV, about 9 uT. What limits offset_mismatch
+arises only in the clocked frame, with the plates on INP and INN at every
+chopper and spin edge, and is listed in signoff/pending. The loop bench also
+gives the loop plateau, 2.03 at tt, 2.40 at ss and 1.79 at ff against at
+least 1.5, and pm_reset_deg, 81.2, 86.6 and 77.0 degrees. amp_offset holds
+the amplifier with the plates in spin phase 1, so with mismatch its windows
+also carry the unspun offset of the plates' switches; the difference of the
+two windows is the chopper edges' share.
 
 ## 3. Use
 
@@ -116,7 +126,8 @@ stdcell drivers. Their supplies ramp up from zero, vdd_core in 2 us and vdd
 in 10 us, rst_n is released at 30 us and the first frame starts at 32.5 us,
 because the operating point of the whole circuit at full supply does not
 converge. Results are read at the fall of `valid`, at the end of the window,
-where `rst` rises. The frame benches set a pivot threshold of 1e-18, without
+where `rst` rises. The sequencer's clock has 1 ns edges into 1 pF, so that
+every clock edge reaches it on time. The frame benches set a pivot threshold of 1e-18, without
 which a frame at ss_3v0_m40c costs three times as much, and 1 pS from every
 node to ground (`rshunt`). They integrate the supply ramp with gear and
 switch to the trapezoidal rule at 20 us, with a 100 ns step limit: in 62
@@ -128,42 +139,40 @@ ran with 50 and with 100 ns steps. The noise figure is an
 estimate from .noise with the switches held in spin phase 1 and chopper
 state A, because ngspice has no periodic noise analysis.
 
-The table below gives the CPU time of each bench at tt_3v3_27c. The rows of
-fbbf90f are copies of that CI run's slope deck run by ngspice on 2026-12-23,
-alone or beside one other run; the older rows were measured with
-`signoff sim` while other runs shared the machine's eight cores (the number
-of runs in the Load column), on the commits named, whose circuits differ
-from today's (eb2e0d9 and 43d20f8 keep the hold cycle, the dummy junctions
-and a 50 ns step limit). The AC benches were measured on commit 548668c,
-whose amplifier and plates they share. The other frame benches have not been
-timed on today's circuit.
+The table below gives the wall time of each bench at tt_3v3_27c in the CI
+run of 3bd45f6, where up to eight runs shared the machine's eight cores, so
+each figure is an upper bound of its CPU time. A mismatch sample of amp_offset
+takes 22 to 36 s at tt and 36 to 54 s at ss, one of offset 366 to 416 s.
 
-| Bench | Frames | CPU at tt | Commit | Load |
-|---|---|---|---|---|
-| amp_ac | none (AC) | 3 s | 548668c | up to 8 |
-| loop | none (AC) | 19 s | 548668c | up to 8 |
-| noise | none (.noise) | 6 s | 548668c | up to 8 |
-| startup | 80 us from the supply ramp | 93 s | 43d20f8 | 5 |
-| power | start-up and 1 | 98 s | 43d20f8 | 5 |
-| slope | start-up and 2 | 197 s | fbbf90f | 1 |
-| slope | start-up and 2 | 188 s | fbbf90f | 2 |
-| slope | start-up and 2 | 185 s | c4a7a2e | 2, beside the run above |
-| offset | start-up and 3 | 289 s | eb2e0d9 | 7 |
-| testmode | start-up and 4 | 388 s | eb2e0d9 | 7 |
-| ripple | start-up and 5 | 485 s | eb2e0d9 | 6 |
+| Bench | Frames | Wall time at tt |
+|---|---|---|
+| amp_ac | none (AC, five operating points) | 26 s |
+| loop | none (AC) | 41 s |
+| noise | none (.noise) | 7 s |
+| amp_offset | none (amplifier alone, three windows) | 24 s |
+| startup | 80 us from the supply ramp | 114 s |
+| power | start-up and 1 | 144 s |
+| slope | start-up and 2 | 257 s |
+| offset | start-up and 3 | 390 s |
+| testmode | start-up and 4 | 549 s |
+| ripple | start-up and 5 | 649 s |
 
-The start-up costs about 13 s, so a frame costs 88 to 92 s of CPU at tt on
-today's circuit, against the plan's 90 s (frame_cpu in signoff/pending). The
-circuit of c4a7a2e, whose frames measured 82 s in an earlier session, took
-185 s beside the 188 s run, so about 2 % of the difference is the circuit
-and the rest the machine on the day. The whole CI run took 21.5 minutes on
-a clean clone of f1ce721 (1288 s for `make test`, `bash .ci/run` as given),
-22.5 minutes on one of 9bc6e49 (1353 s) and 24.5 minutes on one of fbbf90f
-(1468 s). f1ce721 changes against 9bc6e49 only the loop bench's crossing
-search, where it is the same for every loop but the integrating one, and a
-comment in the sequencer; its failed rows read as in the table, and its met
-rows were not printed by that run. The 20 mismatch runs of the offset bench, 3 frames each,
-cost most of it. offset_clean runs outside CI, by `make records`.
+The slope deck alone took 230 s of CPU at tt (signoff sim of 6a02eca), so a
+frame costs about 108 s against the plan's 90 s (frame_cpu in
+signoff/pending). The whole CI run took 32.2 minutes on a clean clone of
+3bd45f6 (1933 s for `make test`, with an empty HOME and CI=true). The 20
+mismatch runs of the offset bench, 3 frames each, and the ripple and
+testmode benches cost most of it. offset_clean runs outside CI, by `make
+records`.
+
+amp_offset runs the amplifier alone, loaded by the plates held in spin
+phase 1 (dR = 0, zero field) and by C_INT, with the supplies ramped in a
+transient. It holds each chopper state in reset (each output on its input)
+and reads the sense port, with reltol 1e-5, vntol 1 nV and abstol 10 fA,
+which a run ten times tighter matched within 0.05 nV. It then clocks the
+chopper in the frame's order for three windows: at 0 mT, at 0 mT with the
+junctions open for 30 ns around each chopper edge, and at +10 mT for the
+slope.
 
 The project's own tests (`tclsh tests/run_tests.tcl`) cover the two post
 scripts in tools/, which fit the ripple shift and pick the worst offset, with

@@ -69,6 +69,6 @@ The output chopper now sits at the first stage's high-impedance outputs (o1p, o1
 | The amplifier latched with its outputs at vdd and its input pair cut off, in copies of the amp_ac deck at tt and at ss_3v0_m40c. The outputs pulled vcm up through the bench's 1 Mohm feedback paths, and vcm pulled the inputs above the input pair's range. | At full common-mode error the CMFB's diode took the whole error-amplifier tail, so the loads could source at most twice their nominal current, less than the fold sinks take with the input pair off. | The CMFB's error amplifier carries 10 uA, and 3 uA of it comes from PMOS sources (MS1, MS2) into each diode node, so that the diode carries 2 uA at balance and up to 7 uA at full error. The loads can then source 17.5 uA against 11.8 uA in each fold sink, and none of the copies latched at tt, ss_3v0_m40c or ff_3v6_85c. |
 | The output common mode sat 22 mV above vcm at ss_3v0_m40c (copy of amp_ac). | Proportional CMFB with a 2u/7u error pair: too little transconductance for the load current the corner asks for. | Error pair 2u/4u: +3.8 mV at ss, -7.9 mV at ff (copies of amp_ac), with pm_cm_amp 68.2 and 51.4 degrees there (copies of the loop deck). |
 | The margin with the junctions open, pm_hold, read 1.2, 4.9 and -4.2 degrees at tt, ss and ff on the first cut of this amplifier (loop bench). | In the hold configuration the feedback is C_INT alone, a unity-gain loop that crosses at about 25 MHz, while the second stage's pole gm5/C_L (246 uS into about 1.4 pF) sits near 28 MHz and the cascode, follower and chopper poles add more phase. | Three attempts, recorded in the next row. The row pm_hold stays in signoff/pending. |
-| pm_hold after three attempts: 27, 16 and 23 degrees at tt, ss and ff (copies of the loop deck at C_INT 4.0 pF; 22.8 at ff with C_INT 5.3 pF, signoff sim). | Attempt 1: the nulling resistor from 4.9 to 15.6 kohm, whose zero gives back phase below the crossing (21, - and 18 degrees at tt, ss and ff; 26 and 39 kohm move the crossing up and lose it again). Attempt 2: a faster gain boost (2 uA) and a larger second-stage input: +3 degrees, and the larger input device moved the crossing up. Attempt 3: a larger Miller capacitor (with the faster boost, 41 and 38 degrees at tt and ff with 21 um, 55 and 52 degrees with 24 um), which lowers the plateau below 1.5 at ff after C_INT is trimmed, and a differential capacitor across INP and INN (33 to 44 degrees with 2 pF), which loads the output through C_INT as much as it cuts the feedback factor. | The Miller capacitor stays at 19 um, the largest that keeps the plateau above 1.5 at every corner. Reaching 55 degrees needs the second stage's pole near 45 MHz, about 400 uS of gm5, which the power row (288 uW of 300 at tt) does not leave. |
+| pm_hold after three attempts: 27, 16 and 23 degrees at tt, ss and ff (copies of the loop deck at C_INT 4.0 pF), and 25.9, 15.4 and 22.8 degrees with C_INT 5.3 pF (CI run of 3bd45f6). | Attempt 1: the nulling resistor from 4.9 to 15.6 kohm, whose zero gives back phase below the crossing (21, - and 18 degrees at tt, ss and ff; 26 and 39 kohm move the crossing up and lose it again). Attempt 2: a faster gain boost (2 uA) and a larger second-stage input: +3 degrees, and the larger input device moved the crossing up. Attempt 3: a larger Miller capacitor (with the faster boost, 41 and 38 degrees at tt and ff with 21 um, 55 and 52 degrees with 24 um), which lowers the plateau below 1.5 at ff after C_INT is trimmed, and a differential capacitor across INP and INN (33 to 44 degrees with 2 pF), which loads the output through C_INT as much as it cuts the feedback factor. | The Miller capacitor stays at 19 um, the largest that keeps the plateau above 1.5 at every corner. Reaching 55 degrees needs the second stage's pole near 45 MHz, about 400 uS of gm5, which the power row (288 uW of 300 at tt) does not leave. |
 | The first build's C_INT of 4.0 pF gave 9.90 mV/mT at tt with the new amplifier (signoff sim). | The plateau rose from 1.11 to 1.54, so the velocity term G_D/omega_u shrank. | C_INT is 16 units of 0.33 pF a side (5.3 pF): 7.97 mV/mT at tt and 7.60 at ss_3v0_m40c (signoff sim), plateau 1.77 at ff_3v6_85c and 2.38 at ss. |
 | In the mismatch run at tt the offsets reached -878 to +712 uT, and they followed each sample's chopped offset (signoff sim of offset --samples 10 on ea38845). | Part of it was the bench. The sequencer reads the clock through an adc_bridge, which sees an edge only at a time point, and the clock node carried no capacitance for the step control to watch. At two of the window's eight chopper edges the solver stepped from the start of the clock edge to 10 ns after it, and the clock reached Icarus 10 ns late (sample 6 at tt: clock to chop 3.07 ns at six edges and 13.0 ns at two), so the chopper states were unequal by about 25 ns, about 300 uT with 2 mV of chopped offset. A digital oscillator in place of the analog clock made every edge exact but stopped the runs with "time reversal in Icarus Shim VPI" at its falling edges (offset and startup at tt). | The bench clock has 1 ns edges into 1 pF, the load of a clock pin and its route (bench/common/frame.inc): clock to chop 3.62 to 3.79 ns at every edge, the chopper states equal within 2.3 ns over the window, and sample 6 reads -556 instead of -878 uT forward (copies of its deck, first frame). What remains follows the chopped offset too and is listed in signoff/pending (offset_mismatch). |
