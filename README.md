@@ -49,7 +49,8 @@ corner and whether it is met. The figures come from one run, "CI", which is
 `.ci/run` on a clean clone of commit 3bd45f6 on 2026-12-24 (with an empty
 HOME), unless the Run column names another. That run ended SIGNOFF FAIL only
 because signoff/pending still held a row for the stretch row nonlinearity,
-under which nothing fails; the row was removed. All figures are from the
+under which nothing fails. The CI run of 91d74cf, which removes that row,
+ended SIGNOFF OPEN with the same figures in every row. All figures are from the
 schematic. Nothing is drawn yet, so the gain and phase-margin rows, which
 the specification binds on extracted transistors, are met on the schematic
 only.
@@ -160,7 +161,8 @@ takes 22 to 36 s at tt and 36 to 54 s at ss, one of offset 366 to 416 s.
 The slope deck alone took 230 s of CPU at tt (signoff sim of 6a02eca), so a
 frame costs about 108 s against the plan's 90 s (frame_cpu in
 signoff/pending). The whole CI run took 32.2 minutes on a clean clone of
-3bd45f6 (1933 s for `make test`, with an empty HOME and CI=true). The 20
+3bd45f6 and 34.3 minutes on one of 91d74cf (1933 and 2057 s for `make
+test`, with an empty HOME and CI=true). The 20
 mismatch runs of the offset bench, 3 frames each, and the ripple and
 testmode benches cost most of it. offset_clean runs outside CI, by `make
 records`.
