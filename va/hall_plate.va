@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// hall_plate.va   cross-shaped Hall plate, eight-resistor model
+// hall_plate.va   cross-shaped Hall plate, four sides and two diagonals
 // ----------------------------------------------------------------------------
 `include "constants.vams"
 `include "disciplines.vams"
