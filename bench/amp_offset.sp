@@ -7,7 +7,9 @@
 
 * plates balanced, spin phase 1
 .param dr_plate = 0
-.include common/amp_fixture.inc
+.param start    = 0
+.include common/phase1.inc
+vsnk   snkb snk 0
 
 * ------------------------------------------------------------------ timing --
 * Held states end at t_a (chopper A) and t_b (chopper B). Each window starts
@@ -125,7 +127,7 @@ set num_threads=1
 * A chopped first stage leaves a residual of a few nanovolts at the sense
 * port, which the default vntol (1 uV) and reltol hide. The held states run
 * with reltol 1e-5, vntol 1 nV and abstol 10 fA. Runs of seed 1 at tt with
-* each of the three ten times tighter moved the residual by at most 0.05 nV.
+* all three ten times tighter moved the residual by at most 0.05 nV.
 * The windows run with reltol 1e-5, against which 1e-4 moved window_slot_ut
 * of the same seed by 7 uT.
 stop when time > 12u

@@ -6,7 +6,9 @@
 .include ../spice/amp.spice
 
 .param dr_plate = 17.56
+.param start    = 1
 .include common/phase1.inc
+vfield field 0 0
 
 * junctions of phase 1 closed
 vjunc  junc_src  0 {vdd}
@@ -41,6 +43,7 @@ iprb   0 snkb dc 0 ac 0
 rfbn   outn inp 1meg
 rfbp   outp inn 1meg
 
+.csparam vdd_level = {vdd}
 .options method=gear reltol=1e-4
 .save v(drvp) v(drvn) v(snkb) vprp#branch vprn#branch vprb#branch
 
@@ -254,10 +257,8 @@ end
 * With the plates off, rfbn and rfbp still turn the loop over with C_INT
 * below about 30 kHz, so here too only a crossing above fmin is read, and
 * that one is the amplifier's own.
-let vdd_level = @vsup[dc]
-set vdd_level = $&vdd_level
 alter vjunc dc = 0
-alter vjuncb dc = $vdd_level
+alter vjuncb dc = $&vdd_level
 alter vprp acmag = 1
 alter vprn acmag = 1
 alter vprn acphase = 180
@@ -276,7 +277,7 @@ let i2 = (vprp#branch - vprn#branch) / 2
 alter iprp acmag = 0
 alter iprn acmag = 0
 alter iprn acphase = 0
-alter vjunc dc = $vdd_level
+alter vjunc dc = $&vdd_level
 alter vjuncb dc = 0
 let t = -1 / (1 - 1 / (2 * (ac13.i1 * v2 - ac13.v1 * i2) + ac13.v1 + i2))
 let fmin = 10 / (2 * pi * 1meg * 5.3p)

@@ -11,7 +11,9 @@
 
 * plates balanced, no field
 .param dr_plate = 0
+.param start    = 1
 .include common/phase1.inc
+vfield field 0 0
 
 * junctions of phase 1 closed
 vjunc  junc_src  0 {vdd}

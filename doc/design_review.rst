@@ -472,6 +472,13 @@ ones belong to the frame, the plate and the trim, which are not rebuilt yet.
      - model_agree (not built)
      - open
 
+The revised plan's review (section 5, finding 4) asked for a run with a
+threshold shift on one follower. It was run with 1 mV in place of 3 mV, as a
+gate source on one follower and, separately, on one second-stage input of a
+copy of the ota, in the held states of the amp_offset bench at tt: the
+unchopped residual reads 1.25 and 1.41 nV, within its 30 nV row (about
+3.8 and 4.2 nV for 3 mV if it scales linearly, which was not run).
+
 Minor findings: the mirror bench has no row (not done), ten xschem cells
 were grids of labelled devices (ota, chopper, cmfb and integ_cap are now
 wired; plate_bias, tgate, test_mirror, level_shift, skew_shift and vcm_gen

@@ -68,11 +68,8 @@ iref   iref 0 pwl(0 {start * 4u} {t_ramp} 4u)
 rref   iref 0 50meg
 
 * clock 1 MHz through 100 ohm into the 1 pF of its pin and route, power-on
-* reset. The sequencer sees the clock through an adc_bridge, which reads an
-* edge only at a time point. Without the load the clock node had no charge
-* for the step control to watch, so the solver could step across an edge and
-* the clock reached the sequencer 10 ns late at some edges, which made the
-* chopper states unequal.
+* reset. The load gives the step control a charge to watch at each clock
+* edge, which the adc_bridge reads only at a time point.
 vclk   clk_src 0 pulse(0 {vdd_core} 0.5u 1n 1n 499n 1u)
 rclk   clk_src clk 100
 cclk   clk     0   1p
