@@ -46,11 +46,11 @@ in spice/. The table below lists them.
 Each row of signoff/hall_afe.limits.toml, and each row of the project's own
 in signoff/hall_afe.toml, is listed below with its limit, its figure at each
 corner and whether it is met. The figures come from one run, "CI", which is
-`.ci/run` on a clean clone of commit 3bd45f6 on 2026-12-24 (with an empty
-HOME), unless the Run column names another. That run ended SIGNOFF FAIL only
-because signoff/pending still held a row for the stretch row nonlinearity,
-under which nothing fails. The CI run of 91d74cf, which removes that row,
-ended SIGNOFF OPEN with the same figures in every row. All figures are from the
+`.ci/run` on a clean clone of commit 76feed1 on 2026-12-24 (with an empty
+HOME), unless the Run column names another. That run ended SIGNOFF OPEN.
+The CI runs of 3bd45f6 and 91d74cf gave the same figures in every row but
+amp_window, amp_window_slot and amp_residual, whose bench took its fixture
+from bench/common/phase1.inc in 76feed1. All figures are from the
 schematic. Nothing is drawn yet, so the gain and phase-margin rows, which
 the specification binds on extracted transistors, are met on the schematic
 only.
@@ -71,9 +71,9 @@ only.
 | slope | 6.5 to 10.5 mV/mT | 7.97 | 7.56 | 8.52 | met | CI |
 | offset | +-200 uT | -16.6 | -25.1 | -25.8 | met | CI |
 | offset_mismatch | +-200 uT, 10 samples | -554.7 to +629.7; 3 of 10 within | -1250.7 to +591.2; 3 of 10 within | | pending | CI |
-| amp_residual (project) | +-0.03 uV, 10 samples | -0.0060 to +0.0115 | -0.0086 to +0.0164 | | met | CI |
+| amp_residual (project) | +-0.03 uV, 10 samples | -0.0060 to +0.0113 | -0.0086 to +0.0165 | | met | CI |
 | amp_chopped (project, stretch) | reported, uV, 10 samples | -971 to +2971 | -903 to +2933 | | reported | CI |
-| amp_window, amp_window_slot (project, stretch) | reported, uT | +0.007, -0.135 | +0.010, -0.129 | -0.339, -0.445 | reported | CI |
+| amp_window, amp_window_slot (project, stretch) | reported, uT | +0.005, -0.137 | +0.007, -0.129 | -0.342, -0.440 | reported | CI |
 | ripple | <= 100 uT | 38.2 | 23.4 | 60.2 | met | CI |
 | test_mode | +-10 % | +1.87 | +1.54 | +2.38 | met | CI |
 | power | <= 300 uW, tt | 288.6 | | | met | CI |
@@ -87,7 +87,7 @@ forward and reverse read -8.8 and -16.6 uT at tt, -25.1 and +2.1 uT at ss
 and +2.4 and -25.8 uT at ff. signoff/pending gives each mismatch sample.
 With the whole first stage chopped every mismatch sample now converts (the
 first build saturated in most of them), and the amplifier's own unchopped
-residual stays within 16.4 nV, about 9 uT. What limits offset_mismatch
+residual stays within 16.5 nV, about 9 uT. What limits offset_mismatch
 arises only in the clocked frame, with the plates on INP and INN at every
 chopper and spin edge, and is listed in signoff/pending. The loop bench also
 gives the loop plateau, 2.03 at tt, 2.40 at ss and 1.79 at ff against at
@@ -161,8 +161,9 @@ takes 22 to 36 s at tt and 36 to 54 s at ss, one of offset 366 to 416 s.
 The slope deck alone took 230 s of CPU at tt (signoff sim of 6a02eca), so a
 frame costs about 108 s against the plan's 90 s (frame_cpu in
 signoff/pending). The whole CI run took 32.2 minutes on a clean clone of
-3bd45f6 and 34.3 minutes on one of 91d74cf (1933 and 2057 s for `make
-test`, with an empty HOME and CI=true). The 20
+3bd45f6, 34.3 minutes on one of 91d74cf and 25.6 minutes on one of 76feed1
+(1933, 2057 and 1535 s for `make test`, with an empty HOME and CI=true; the
+cause of the spread was not traced). The 20
 mismatch runs of the offset bench, 3 frames each, and the ripple and
 testmode benches cost most of it. offset_clean runs outside CI, by `make
 records`.
