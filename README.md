@@ -72,7 +72,7 @@ only.
 | offset | +-200 uT | -16.6 | -25.1 | -25.8 | met | CI |
 | offset_mismatch | +-200 uT, 10 samples | -554.7 to +629.7; 3 of 10 within | -1250.7 to +591.2; 3 of 10 within | | pending | CI |
 | amp_residual (project) | +-0.03 uV, 10 samples | -0.0060 to +0.0113 | -0.0086 to +0.0165 | | met | CI |
-| amp_chopped (project, stretch) | reported, uV, 10 samples | -971 to +2971 | -903 to +2933 | | reported | CI |
+| amp_chopped (project, stretch) | reported, uV, 10 samples; plan 1 mV sigma | -971 to +2971, sd 1183 | -903 to +2933, sd 1175 | | reported; above the plan (chopped_offset in signoff/pending) | CI |
 | amp_window, amp_window_slot (project, stretch) | reported, uT | +0.005, -0.137 | +0.007, -0.129 | -0.342, -0.440 | reported | CI |
 | ripple | <= 100 uT | 38.2 | 23.4 | 60.2 | met | CI |
 | test_mode | +-10 % | +1.87 | +1.54 | +2.38 | met | CI |
