@@ -38,11 +38,15 @@ iprb   0 snkb dc 0 ac 0
 
 * The integrating configuration has no DC path around the amplifier, and the
 * plate offset would drive it to a rail. These resistors hold its operating
-* point near the reset one. They act below about 30 kHz (1 Mohm with the
-* 5.3 pF of C_INT), far under every crossing.
-rfbn   outn inp 1meg
-rfbp   outp inn 1meg
+* point near the reset one. They act below f_dc = 1 / (2 pi rc_dc),
+* about 30 kHz with the 5.3 pF of C_INT, far under every crossing.
+.param r_dc = 1meg
+* c_int is the C_INT of integ_cap, 16 units of 0.33 pF a side.
+.param c_int = 5.3p
+rfbn   outn inp {r_dc}
+rfbp   outp inn {r_dc}
 
+.csparam rc_dc = {r_dc * c_int}
 .csparam vdd_level = {vdd}
 .options method=gear reltol=1e-4
 .save v(drvp) v(drvn) v(snkb) vprp#branch vprn#branch vprb#branch
@@ -57,8 +61,7 @@ optran 0 0 0 100n 50u 0
 * Each margin is read from the unwrapped phase where the loop gain last falls
 * through unity, and stays 0, which fails its row, if it never does. For the
 * integrating differential loop only crossings above fmin count, ten times
-* the 30 kHz corner that the bench's DC path (1 Mohm) makes with C_INT
-* (5.3 pF), so that a crossing made by the bench's own resistors is never read;
+* f_dc, so that a crossing made by the bench's own resistors is never read;
 * the other loops have a DC gain of their own.
 
 * differential loop in reset
@@ -178,7 +181,7 @@ alter iprp acmag = 0
 alter iprn acmag = 0
 alter iprn acphase = 0
 let t = -1 / (1 - 1 / (2 * (ac7.i1 * v2 - ac7.v1 * i2) + ac7.v1 + i2))
-let fmin = 10 / (2 * pi * 1meg * 5.3p)
+let fmin = 10 / (2 * pi * rc_dc)
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
 let pm_diff_deg = 0
@@ -193,9 +196,8 @@ while k > 0
   end
 end
 
-* plateau as measured, the largest loop gain above five times the 30 kHz
-* corner of the bench's DC feedback
-let plateau = vecmax(tmag * (real(frequency) ge 150k))
+* plateau as measured, the largest loop gain above five times f_dc
+let plateau = vecmax(tmag * (real(frequency) ge 5 / (2 * pi * rc_dc)))
 
 * amplifier common-mode loop
 alter vprp acmag = 1
@@ -255,7 +257,7 @@ end
 
 * differential loop with the junctions open, C_INT alone as feedback
 * With the plates off, rfbn and rfbp still turn the loop over with C_INT
-* below about 30 kHz, so here too only a crossing above fmin is read, and
+* below f_dc, so here too only a crossing above fmin is read, and
 * that one is the amplifier's own.
 alter vjunc dc = 0
 alter vjuncb dc = $&vdd_level
@@ -280,7 +282,7 @@ alter iprn acphase = 0
 alter vjunc dc = $&vdd_level
 alter vjuncb dc = 0
 let t = -1 / (1 - 1 / (2 * (ac13.i1 * v2 - ac13.v1 * i2) + ac13.v1 + i2))
-let fmin = 10 / (2 * pi * 1meg * 5.3p)
+let fmin = 10 / (2 * pi * rc_dc)
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
 let pm_hold_deg = 0
