@@ -46,11 +46,12 @@ in spice/. The table below lists them.
 Each row of signoff/hall_afe.limits.toml, and each row of the project's own
 in signoff/hall_afe.toml, is listed below with its limit, its figure at each
 corner and whether it is met. The figures come from one run, "CI", which is
-`.ci/run` on a clean clone of commit 76feed1 on 2026-12-24 (with an empty
-HOME), unless the Run column names another. That run ended SIGNOFF OPEN.
-The CI runs of 3bd45f6 and 91d74cf gave the same figures in every row but
-amp_window, amp_window_slot and amp_residual, whose bench took its fixture
-from bench/common/phase1.inc in 76feed1. All figures are from the
+`.ci/run` on a clean clone of commit 312b7b2 on 2026-12-24, unless the Run
+column names another. That run ended SIGNOFF OPEN, and the run of 76feed1
+(with an empty HOME) gave the same figures in every row. The CI runs of
+3bd45f6 and 91d74cf gave the same figures in every row but amp_window,
+amp_window_slot and amp_residual, whose bench took its fixture from
+bench/common/phase1.inc in 76feed1. All figures are from the
 schematic. Nothing is drawn yet, so the gain and phase-margin rows, which
 the specification binds on extracted transistors, are met on the schematic
 only.
@@ -161,9 +162,10 @@ takes 22 to 36 s at tt and 36 to 54 s at ss, one of offset 366 to 416 s.
 The slope deck alone took 230 s of CPU at tt (signoff sim of 6a02eca), so a
 frame costs about 108 s against the plan's 90 s (frame_cpu in
 signoff/pending). The whole CI run took 32.2 minutes on a clean clone of
-3bd45f6, 34.3 minutes on one of 91d74cf and 25.6 minutes on one of 76feed1
-(1933, 2057 and 1535 s for `make test`, with an empty HOME and CI=true; the
-cause of the spread was not traced). The 20
+3bd45f6, 34.3 minutes on one of 91d74cf, 25.6 minutes on one of 76feed1
+(1933, 2057 and 1535 s for `make test`, with an empty HOME and CI=true) and
+27.3 minutes on one of 312b7b2 with the clone (1637 s for `make test`); the
+cause of the spread was not traced. The 20
 mismatch runs of the offset bench, 3 frames each, and the ripple and
 testmode benches cost most of it. offset_clean runs outside CI, by `make
 records`.
