@@ -5,7 +5,7 @@
 .include ../spice/spin_matrix.spice
 .include ../spice/amp.spice
 
-.param dr_plate = 17.56
+.param dr_plate = 11.48
 .param start    = 1
 .include common/phase1.inc
 vfield field 0 0
@@ -129,32 +129,6 @@ while k > 0
   end
 end
 
-* plate-bias common-mode loop in reset
-alter vprb acmag = 1
-ac dec 15 1k 1g
-let v1 = v(snkb)
-let i1 = vprb#branch
-alter vprb acmag = 0
-alter iprb acmag = 1
-ac dec 15 1k 1g
-let v2 = v(snkb)
-let i2 = vprb#branch
-alter iprb acmag = 0
-let t = -1 / (1 - 1 / (2 * (ac5.i1 * v2 - ac5.v1 * i2) + ac5.v1 + i2))
-let tmag = mag(t)
-let tph = 180 / pi * cph(t)
-let pm_cm_bias_reset_deg = 0
-let k = length(tmag) - 1
-while k > 0
-  if tmag[k - 1] >= 1 and tmag[k] < 1
-    let x = ln(tmag[k - 1]) / (ln(tmag[k - 1]) - ln(tmag[k]))
-    let pm_cm_bias_reset_deg = 180 - abs(tph[k - 1] + x * (tph[k] - tph[k - 1]))
-    let k = 0
-  else
-    let k = k - 1
-  end
-end
-
 * integrate from here on
 alter rrsth = 1e12
 alter rrstl = 1k
@@ -180,7 +154,7 @@ let i2 = (vprp#branch - vprn#branch) / 2
 alter iprp acmag = 0
 alter iprn acmag = 0
 alter iprn acphase = 0
-let t = -1 / (1 - 1 / (2 * (ac7.i1 * v2 - ac7.v1 * i2) + ac7.v1 + i2))
+let t = -1 / (1 - 1 / (2 * (ac5.i1 * v2 - ac5.v1 * i2) + ac5.v1 + i2))
 let fmin = 10 / (2 * pi * rc_dc)
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
@@ -214,7 +188,7 @@ let v2 = (v(drvp) + v(drvn)) / 2
 let i2 = (vprp#branch + vprn#branch) / 2
 alter iprp acmag = 0
 alter iprn acmag = 0
-let t = -1 / (1 - 1 / (2 * (ac9.i1 * v2 - ac9.v1 * i2) + ac9.v1 + i2))
+let t = -1 / (1 - 1 / (2 * (ac7.i1 * v2 - ac7.v1 * i2) + ac7.v1 + i2))
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
 let pm_cm_amp_deg = 0
@@ -240,7 +214,7 @@ ac dec 15 1k 1g
 let v2 = v(snkb)
 let i2 = vprb#branch
 alter iprb acmag = 0
-let t = -1 / (1 - 1 / (2 * (ac11.i1 * v2 - ac11.v1 * i2) + ac11.v1 + i2))
+let t = -1 / (1 - 1 / (2 * (ac9.i1 * v2 - ac9.v1 * i2) + ac9.v1 + i2))
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
 let pm_cm_bias_deg = 0
@@ -281,7 +255,7 @@ alter iprn acmag = 0
 alter iprn acphase = 0
 alter vjunc dc = $&vdd_level
 alter vjuncb dc = 0
-let t = -1 / (1 - 1 / (2 * (ac13.i1 * v2 - ac13.v1 * i2) + ac13.v1 + i2))
+let t = -1 / (1 - 1 / (2 * (ac11.i1 * v2 - ac11.v1 * i2) + ac11.v1 + i2))
 let fmin = 10 / (2 * pi * rc_dc)
 let tmag = mag(t)
 let tph = 180 / pi * cph(t)
@@ -298,16 +272,15 @@ while k > 0
 end
 
 setplot new
-let pm_diff_deg          = ac8.pm_diff_deg
-let pm_cm_amp_deg        = ac10.pm_cm_amp_deg
-let pm_cm_bias_deg       = ac12.pm_cm_bias_deg
-let plateau              = ac8.plateau
+let pm_diff_deg          = ac6.pm_diff_deg
+let pm_cm_amp_deg        = ac8.pm_cm_amp_deg
+let pm_cm_bias_deg       = ac10.pm_cm_bias_deg
+let plateau              = ac6.plateau
 let pm_reset_deg         = ac2.pm_reset_deg
 let pm_cm_amp_reset_deg  = ac4.pm_cm_amp_reset_deg
-let pm_cm_bias_reset_deg = ac6.pm_cm_bias_reset_deg
 print pm_diff_deg pm_cm_amp_deg pm_cm_bias_deg plateau pm_reset_deg
-print pm_cm_amp_reset_deg pm_cm_bias_reset_deg
-let pm_hold_deg          = ac14.pm_hold_deg
+print pm_cm_amp_reset_deg
+let pm_hold_deg          = ac12.pm_hold_deg
 print pm_hold_deg
 .endc
 .end

@@ -43,6 +43,14 @@ meas tran i_snk find i(vmn)   at=60u
 let ratio_src_ppm = 1e6 * i_src / i_in
 let ratio_snk_ppm = 1e6 * i_snk / i_in
 let ratio_mismatch_pct = 100 * (i_src - i_snk) / (i_src + i_snk) * 2
-print ratio_src_ppm ratio_snk_ppm ratio_mismatch_pct
+
+* error against 1/370, the larger of the two outputs
+let error_src_pct = 100 * (ratio_src_ppm / (1e6 / 370) - 1)
+let error_snk_pct = 100 * (ratio_snk_ppm / (1e6 / 370) - 1)
+let ratio_error_pct = error_src_pct
+if abs(error_snk_pct) > abs(error_src_pct)
+  let ratio_error_pct = error_snk_pct
+end
+print ratio_src_ppm ratio_snk_ppm ratio_mismatch_pct ratio_error_pct
 .endc
 .end

@@ -14,6 +14,7 @@ module hall_seq (
     output logic ph3,
     output logic ph4,
     output logic rst,
+    output logic hold,
     output logic chop,
     output logic test_sel,
     output logic test_pol,
@@ -21,6 +22,7 @@ module hall_seq (
 );
 
     localparam int unsigned FRAME_CYCLES = 68;
+    localparam int unsigned RESET_FIRST  = 1;
     localparam int unsigned RESET_LAST   = 3;
     localparam int unsigned WINDOW_FIRST = 4;
     localparam int unsigned POLARITY_SET = 2;
@@ -48,6 +50,14 @@ module hall_seq (
         if (!reset_released) cycle <= 7'(FRAME_CYCLES - 1);
         else                 cycle <= cycle_next;
 
+    // First frame under way. The cycle count waits in the last cycle during
+    // reset, where valid must not rise.
+    logic started;
+
+    always_ff @(posedge clk or negedge reset_released)
+        if (!reset_released)  started <= 1'b0;
+        else if (frame_start) started <= 1'b1;
+
     // Frame settings
     logic direction;
     logic test_frame;
@@ -64,20 +74,19 @@ module hall_seq (
             test_previous <= test_frame;
         end
 
-    // Reset in cycles 0 to 3, window in cycles 4 to 67, chopper. valid is
-    // high in the window's last cycle, and its fall, at the rise of rst, is
-    // the end of the window, where the result is read.
+    // Hold in cycle 0, reset in cycles 1 to 3, window in cycles 4 to 67.
+    // hold stays high through the reset, where it keeps the plate-bias trim
+    // held, and the front end opens the junctions only while rst is low. The
+    // power-on reset asserts rst alone, so the trim settles freely there.
     always_ff @(posedge clk or negedge reset_released)
         if (!reset_released) begin
             rst      <= 1'b1;
-            chop     <= 1'b0;
+            hold     <= 1'b0;
             test_sel <= 1'b0;
-            valid    <= 1'b0;
         end else begin
-            rst      <= (cycle_next <= 7'(RESET_LAST));
-            chop     <= cycle_next[3];
+            rst      <= (cycle_next >= 7'(RESET_FIRST)) && (cycle_next <= 7'(RESET_LAST));
+            hold     <= (cycle_next <= 7'(RESET_LAST));
             test_sel <= test_frame && (cycle_next >= 7'(WINDOW_FIRST));
-            valid    <= (cycle_next == 7'(FRAME_CYCLES - 1));
         end
 
     // Test polarity changes inside the reset, away from every other edge.
@@ -108,12 +117,22 @@ module hall_seq (
             default: phase_next <= reverse_next ? 4'b0010 : 4'b1000;
         endcase
 
-    // Spin phase on the falling edge
+    // Spin phase, chopper and valid on the falling edge
+    // The chopper turns at a spin edge, so that it falls inside the slot where
+    // the junctions are open. valid falls in the middle of the hold cycle,
+    // where the result is read from a flat output.
     logic [3:0] phase;
 
     always_ff @(negedge clk or negedge reset_released)
-        if (!reset_released) phase <= 4'b0001;
-        else                 phase <= phase_next;
+        if (!reset_released) begin
+            phase <= 4'b0001;
+            chop  <= 1'b0;
+            valid <= 1'b0;
+        end else begin
+            phase <= phase_next;
+            chop  <= cycle[3];
+            valid <= started && (cycle == 7'(FRAME_CYCLES - 1));
+        end
 
     assign {ph4, ph3, ph2, ph1} = phase;
 

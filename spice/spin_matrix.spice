@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* spin_matrix.spice   twin-plate bias, link and junction switches
+* spin_matrix.spice   twin-plate bias, link, junction and clamp switches
 * ----------------------------------------------------------------------------
 * Terminal pairs share a role in every phase: P1 = A1-B2, P2 = A2-B1,
 * P3 = A3-B4, P4 = A4-B3. In phase k the pairs k and k+1 take the bias
@@ -21,9 +21,14 @@
 * join the test mirror's outputs (tinp, tinn) to the B terminal of the pair
 * that is on INP or INN, so that the test current leaves through the same
 * link and junction switch and sees the same divider.
+* A clamp joins each pair's A terminal to vcm while the pair is a sense pair
+* and both its junctions are open, in the slot after every spin edge and in
+* the hold cycle, so the arriving pairs settle at vcm before they reach INP
+* and INN, and the plates keep their common mode while the result is held.
 
 .subckt spin_matrix vdd vss pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn
-+ tinp tinn b1 b1b b2 b2b b3 b3b b4 b4b j1 j1b j2 j2b j3 j3b j4 j4b
++ tinp tinn vcm b1 b1b b2 b2b b3 b3b b4 b4b j1 j1b j2 j2b j3 j3b j4 j4b
++ c1 c1b c2 c2b c3 c3b c4 c4b
 
 * bias source, A side
 xsrc1  pa1 src  b1  b1b  vdd vss tgate
@@ -64,5 +69,11 @@ xtsp3  pb4 tinp j1  j1b  vdd vss tgate
 xtsn3  pb4 tinn j4  j4b  vdd vss tgate
 xtsp4  pb3 tinp j2  j2b  vdd vss tgate
 xtsn4  pb3 tinn j1  j1b  vdd vss tgate
+
+* clamps to vcm, pair k on the A side
+xclp1  pa1 vcm  c1   c1b  vdd vss clamp_gate
+xclp2  pa2 vcm  c2   c2b  vdd vss clamp_gate
+xclp3  pa3 vcm  c3   c3b  vdd vss clamp_gate
+xclp4  pa4 vcm  c4   c4b  vdd vss clamp_gate
 
 .ends spin_matrix

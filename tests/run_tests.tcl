@@ -4,7 +4,6 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $root tools offset_worst.tcl]
 source [file join $root tools ripple_fit.tcl]
 
 set passed 0
@@ -56,24 +55,10 @@ check "ripple fit: peak between samples, 120 not [format %.0f $largest]" {[near 
 check "ripple fit: equal phases fail" {[catch {ripple_fit {0 0 216} {1 2 3}}]}
 check "ripple fit: two points fail" {[catch {ripple_fit {0 288} {1 2}}]}
 
-# offset, larger magnitude with its sign, both orders
-check "offset: reverse larger" {[offset_worst -150 300] == 300}
-check "offset: forward larger" {[offset_worst 300 -150] == 300}
-check "offset: negative kept, forward" {[offset_worst -250 100] == -250}
-check "offset: negative kept, reverse" {[offset_worst 100 -250] == -250}
-
 # post scripts on logs
-foreach name {offset_good offset_garbled offset_missing ripple_good ripple_missing} {
+foreach name {ripple_good ripple_missing} {
     check "case $name.log is present" {[file readable [file join $here cases $name.log]]}
 }
-lassign [run_tool offset_worst.tcl [file join $here cases offset_good.log]] code output
-check "offset script: good log" {$code == 0 && [string match "offset_ut = 300" [string trim $output]]}
-lassign [run_tool offset_worst.tcl [file join $here cases offset_garbled.log]] code output
-check "offset script: garbled value fails" {$code != 0}
-lassign [run_tool offset_worst.tcl [file join $here cases offset_missing.log]] code output
-check "offset script: missing figure fails" {$code != 0}
-lassign [run_tool offset_worst.tcl [file join $here cases no_such.log]] code output
-check "offset script: missing log fails" {$code != 0}
 lassign [run_tool ripple_fit.tcl [file join $here cases ripple_good.log]] code output
 check "ripple script: good log" {$code == 0 && [regexp {shift_ut = ([-0-9.e+]+)} $output -> value] && [near $value 110 1e-4]}
 lassign [run_tool ripple_fit.tcl [file join $here cases ripple_missing.log]] code output
@@ -87,9 +72,13 @@ file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spice
 set status [catch {exec sh -c "cd [list $work] && PDK=ihp-sg13g2 ngspice -b [list $deck] > plate.log 2>&1"}]
 set log [file join $work plate.log]
 check "plate deck runs" {$status == 0}
-if {[catch {read_figures $log {s_i_pct_per_t g_plate_us g_twin_us dr_fs_ohm ioff_na twin_hall_na twin_offset_na}} figures]} {
+set names {s_i_pct_per_t g_bias_us g_plate_us g_twin_us c_well_ff c_well_bias_ff dr_fs_ohm ioff_na
+           twin_hall_na twin_offset_na hall_ph1_na hall_ph2_na hall_ph3_na hall_ph4_na
+           off_ph1_na off_ph2_na off_ph3_na off_ph4_na off_sum_na roff_ohm}
+if {[catch {read_figures $log $names} figures]} {
     puts "      $figures"
-    set figures [dict create s_i_pct_per_t 0 g_plate_us 0 g_twin_us 0 dr_fs_ohm 0 ioff_na 0 twin_hall_na 0 twin_offset_na 0]
+    set figures [dict create]
+    foreach name $names { dict set figures $name 0 }
     incr failed
 }
 set rs 18e3
@@ -98,16 +87,54 @@ set ib 36e-6
 set ioff 5.4e-9
 set g [expr {1.0 / $rs}]
 set gd [expr {1.0 / $rd}]
+
+# eight-resistor network
+# With the bias pair tied, its two arms meet the center at the same potential,
+# so the sense port sees 3/(2 R_S) + 1/(2 R_D) as with the diagonals before.
+set bias [expr {1e6 * (2.0 / $rs + 1.0 / $rd)}]
 set twin [expr {1e6 * (3.0 / $rs + 1.0 / $rd)}]
-set x [expr {($ib * $g - $ioff * ($g + 2 * $gd)) / ($ib + $ioff)}]
+set x [expr {($ib * $g - $ioff * ($g + $gd)) / ($ib + $ioff)}]
 set dr [expr {1.0 / $x - $rs}]
 check "plate: S_I 1.5 %/T in the current mode" {[near [dict get $figures s_i_pct_per_t] 1.5 0.01]}
+check "plate: bias port conductance 2/R_S + 1/R_D" {[near [dict get $figures g_bias_us] $bias 0.01]}
 check "plate: twin port conductance 3/R_S + 1/R_D" {[near [dict get $figures g_twin_us] $twin 0.01]}
 check "plate: one plate half of it" {[near [dict get $figures g_plate_us] [expr {$twin / 2}] 0.01]}
 check "plate: full-scale dR [format %.2f $dr] ohm" {[near [dict get $figures dr_fs_ohm] $dr 0.01]}
 check "plate: offset current 5.4 nA at that dR" {[near [dict get $figures ioff_na] 5.4 0.01]}
 check "twin, phase 1: Hall currents add to 10.8 nA" {[near [expr {abs([dict get $figures twin_hall_na])}] 10.8 0.01]}
 check "twin, phase 1: offsets on side 2-3 add to full scale" {[near [expr {abs([dict get $figures twin_offset_na])}] 10.8 0.01]}
+
+# well junction
+# Kit data of the well junction (doutcaparea_mod) on a cross of two 40 um x 16 um bars.
+proc well_ff {v} {
+    set area [expr {70.13e-3 * 1024 * pow(1.0 + $v / 0.3357, -0.3874)}]
+    set edge [expr {471.3e-3 * 160 * pow(1.0 + $v / 0.6372219, -0.2842892)}]
+    return [expr {$area + $edge}]
+}
+check "plate: well capacitance [format %.1f [well_ff 0]] fF at 0 V" {[near [dict get $figures c_well_ff] [well_ff 0] 0.01]}
+check "plate: well capacitance [format %.1f [well_ff 1.65]] fF at 1.65 V" {[near [dict get $figures c_well_bias_ff] [well_ff 1.65] 0.01]}
+
+# spin phases
+# Side 2-3 runs from bias to sense only in phases 1 and 3, and with opposite
+# sign there. In phases 2 and 4 it lies inside a tied pair and shows nothing.
+foreach phase {1 2 3 4} {
+    check "spin, phase $phase: Hall current +5.4 nA at 10 mT" {[near [dict get $figures hall_ph${phase}_na] 5.4 0.01]}
+}
+check "spin, phase 1: offset +5.4 nA" {[near [dict get $figures off_ph1_na] 5.4 0.01]}
+check "spin, phase 2: no offset" {abs([dict get $figures off_ph2_na]) < 0.01 * 5.4}
+check "spin, phase 3: offset -5.4 nA" {[near [dict get $figures off_ph3_na] -5.4 0.01]}
+check "spin, phase 4: no offset" {abs([dict get $figures off_ph4_na]) < 0.01 * 5.4}
+check "spin: four phases cancel" {abs([dict get $figures off_sum_na]) < 0.01 * 5.4}
+
+# offset in the voltage mode
+# R_1 of the cross-plate paper is the side and R_2 the arm. Its eqs. (9) to
+# (11) hold to first order in dR and read 0.08 % high at full scale.
+set model_dr [dict get $figures dr_fs_ohm]
+set n [expr {$rs**4 + 8 * $rs**3 * $rd + 20 * $rs**2 * $rd**2 + 16 * $rs * $rd**3}]
+set m0 [expr {$rs**2 * $rd**2 + 4 * $rs * $rd**3}]
+set m1 [expr {$rs**3 + 6 * $rs**2 * $rd + 10 * $rs * $rd**2 + 4 * $rd**3}]
+set roff [expr {$model_dr * $m0 / ($n - $model_dr * $m1)}]
+check "plate: R_offset [format %.4f $roff] ohm by eqs. 9 to 11" {[near [dict get $figures roff_ohm] $roff 0.01]}
 
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

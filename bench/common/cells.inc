@@ -23,3 +23,5 @@
 .include ../../build/xschem/junc_latch.spice
 .include ../../build/xschem/pair_drive.spice
 .include ../../build/xschem/vcm_gen.spice
+.include ../../build/xschem/clamp_gate.spice
+.include ../../build/xschem/clamp_drive.spice

@@ -3,46 +3,32 @@
 * ----------------------------------------------------------------------------
 * A bench includes this and defines the field source vfield (node field, in
 * tesla), spin_dir and test_en sources, its .tran and its measures. Results
-* are read where valid falls, at the end of the window, as rst rises.
+* are read where valid falls, in the middle of the hold cycle.
 *
 * The supplies ramp up from zero, because the operating point of the whole
-* front end at full supply does not converge. vdd_core is up in 2 us, before
-* vdd, so that the level shifters see defined inputs while vdd rises. With
-* both ramping together their latches resolved on their own near 1.7 V,
-* which stopped the transient with "timestep too small" (with 100 ns steps,
-* and at ss_3v0_m40c with 20 ns steps as well).
-* rst_n is released after 30 us,
-* when bias and common modes have settled (the startup bench gives 20 us),
-* and the first frame starts t0, on the third rising clock edge after that.
-* The field must stay at zero during the supply ramp, where a field made the
-* transient stop with "timestep too small"; benches step it at t_rstn.
+* front end at full supply does not converge, and vdd_core comes up before
+* vdd so that the level shifters never see an undefined input. rst_n is
+* released after 30 us, and the first frame starts at t0, on the third rising
+* clock edge after that. The field stays at zero during the ramp and benches
+* step it at t_rstn.
 
 .include ../../spice/hall_afe.spice
 .include sequencer.inc
 
-* At -40 C some diagonal entries of the matrix fall below the default pivot
-* threshold of 1e-13, and the reordering that follows multiplies the fill-in
-* by six and the CPU time of a frame at ss_3v0_m40c by three. The benches
-* limit the time step to 100 ns. Against 50 ns, the slope deck at tt takes 6 %
-* fewer points and 8 % less CPU and reads 8.20856 against 8.20868 mV/mT, and
-* 62 copies of the offset deck at ss_3v0_m40c ran to 44 us with either.
-* The supply ramp and the settling after it are integrated with gear. In
-* copies of the first 14 us of the offset deck at ss_3v0_m40c (its nominal
-* run, dR = 0 and 60 mismatch seeds), the trapezoidal rule stopped with
-* "timestep too small" at vdd in 2 of the 62 (at 1.26 and 8.15 us), and gear
-* in none. At 20 us each bench's control block switches to the trapezoidal
-* rule, which takes 30 % fewer points than gear at the spin edges. At tt the
-* slope deck of c4a7a2e gives 8.2052 mV/mT with it and 8.2058 with gear (its
-* outputs 1.2 mV apart), and the offset deck of 5565ce5 +37.5 and -38.7 uT
-* against gear's +36.5 and -37.7. xmu = 0.45 damps the rule slightly.
-* rshunt puts 1 pS from every node to ground, where the switch control's
-* nodes are held by leakage alone while the supplies ramp at -40 C. On INP
-* and INN it draws about 1.5 pA each, common mode.
+* solver settings
+* pivtol keeps the matrix from being reordered at -40 C, where some of its
+* diagonal entries fall below the default threshold. Gear integrates the ramp
+* and the settling after it, and each bench's control block switches to the
+* trapezoidal rule, slightly damped, at 20 us. The benches limit the step to
+* 100 ns. rshunt holds the control path's nodes while the supplies ramp at
+* -40 C. doc/design_notes.md, sections 2 and 5, has the runs behind each
+* setting.
 .options method=gear reltol=1e-4 pivtol=1e-18 xmu=0.45 rshunt=1e12
 
 .param vdd      = 3.3
 .param vdd_core = 1.2
-.param dr       = 17.56
+.param dr       = 11.48
+.param rplate   = 1
 .param ripple   = 0
 .param t_ripple = 0
 .param start    = 0
@@ -77,11 +63,11 @@ vrstn  rstn_src 0 pwl(0 0 {t_rstn} 0 {t_rstn + 5n} {vdd_core})
 rrstn  rstn_src rst_n 100
 
 * sequencer and its stdcell drivers
-xseq   vdd_core 0 clk rst_n spin_dir test_en ph1 ph2 ph3 ph4 rst chop
+xseq   vdd_core 0 clk rst_n spin_dir test_en ph1 ph2 ph3 ph4 rst hold chop
 +      test_sel test_pol valid seq_drive
 
 * twin plates, full-scale offset resistor on side 2-3 of each
-.model plate hall_plate dr={dr}
+.model plate hall_plate dr={dr} rs={18k * rplate} rd={8k * rplate}
 npa    ta1 ta2 ta3 ta4 field plate
 npb    tb1 tb2 tb3 tb4 field plate
 
@@ -97,6 +83,6 @@ vmb4   pb4 tb4 0
 
 * front end, 1 pF on each output
 xdut   vdd 0 vdd_core iref pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 outp outn
-+      rst ph1 ph2 ph3 ph4 chop test_sel test_pol hall_afe
++      rst hold ph1 ph2 ph3 ph4 chop test_sel test_pol hall_afe
 cloadp outp 0 1p
 cloadn outn 0 1p

@@ -1,21 +1,19 @@
 * ----------------------------------------------------------------------------
-* offset_frames.inc   zero-field frames in both spin directions
+* offset_frames.inc   zero-field frame referred to the slope
 * ----------------------------------------------------------------------------
-* Frame 1 at 0 mT and frame 2 at +10 mT spin forward, frame 3 at 0 mT spins
-* in reverse, since edge charge that follows the spin direction changes sign
-* with it. Each offset is referred to the slope of frames 1 and 2.
+* Frame 1 at 0 mT and frame 2 at +10 mT, both spinning forward. The offset
+* is frame 1's output over the slope of the two.
 
 .include cells.inc
 .include frame.inc
 
 
-vfield field    0 pwl(0 0 {t0 + frame + 2u} 0 {t0 + frame + 2.1u} 10m
-+                     {t0 + 2 * frame + 2u} 10m {t0 + 2 * frame + 2.1u} 0)
-vdir   spin_dir 0 pwl(0 0 {t0 + 2 * frame - 10u} 0 {t0 + 2 * frame - 9.99u} {vdd_core})
+vfield field    0 pwl(0 0 {t0 + frame + 2u} 0 {t0 + frame + 2.1u} 10m)
+vdir   spin_dir 0 dc 0
 vtest  test_en  0 dc 0
 
-.tran 100n {t0 + 3 * frame + 1u}
-.save v(outp) v(outn) v(valid)
+.tran 100n {t0 + 2 * frame + 1u}
+.save v(outp) v(outn) v(valid) v(xdut.xbias.trimg) v(xdut.vcm)
 
 .control
 set num_threads=1
@@ -31,24 +29,36 @@ resume
 let vout = v(outp) - v(outn)
 meas tran v_zero find vout when v(valid)=0.6 fall=1
 meas tran v_full find vout when v(valid)=0.6 fall=2
-meas tran v_rev  find vout when v(valid)=0.6 fall=3
-let slope_mv_mt   = 1000 * (v_full - v_zero) / 10
-* The output still ramps where the result is read. read_ramp_ut_ns is its
-* rate over the last 20 ns of the first window, in field per ns of delay of
-* a sampler that reads it late.
+let slope_mv_mt = 1000 * (v_full - v_zero) / 10
+
+* read_ramp_ut_ns is the output's rate over the 20 ns before the read, in the
+* hold cycle, in field per ns of delay of a sampler that reads it late.
 meas tran t_read when v(valid)=0.6 fall=1
 let t_early = t_read - 20n
 meas tran v_early find vout at=$&t_early
-* A run whose integrator stays saturated gives no slope; its offsets then
-* print 1e12 uT, a failing figure.
+
+* A run whose integrator stays saturated gives no slope; its figures then
+* print 1e12, a failing value.
 if abs(slope_mv_mt) < 1e-6
-  let offset_fwd_ut   = 1e12
-  let offset_rev_ut   = 1e12
+  let offset_ut       = 1e12
   let read_ramp_ut_ns = 1e12
 else
-  let offset_fwd_ut   = 1e6 * v_zero / slope_mv_mt
-  let offset_rev_ut   = 1e6 * v_rev / slope_mv_mt
+  let offset_ut       = 1e6 * v_zero / slope_mv_mt
   let read_ramp_ut_ns = 1e6 * (v_zero - v_early) / 20 / slope_mv_mt
 end
-print slope_mv_mt offset_fwd_ut offset_rev_ut read_ramp_ut_ns
+
+* trim and vcm across the reset of frame 2
+* The window of frame 1 ends 0.5 us before valid falls, frame 2's reset
+* starts 0.5 us after it and releases 3 us later.
+let t_window_end   = t_read - 0.51u
+let t_reset_entry  = t_read + 0.49u
+let t_release      = t_read + 3.5u
+let t_release_late = t_release + 0.1u
+meas tran trim_end    find v(xdut.xbias.trimg) at=$&t_window_end
+meas tran trim_next   find v(xdut.xbias.trimg) at=$&t_release_late
+meas tran vcm_entry   find v(xdut.vcm) at=$&t_reset_entry
+meas tran vcm_release find v(xdut.vcm) at=$&t_release
+let trim_step_mv  = 1000 * (trim_next - trim_end)
+let vcm_settle_mv = 1000 * (vcm_release - vcm_entry)
+print slope_mv_mt offset_ut read_ramp_ut_ns trim_step_mv vcm_settle_mv
 .endc

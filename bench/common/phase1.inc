@@ -13,6 +13,7 @@
 
 .param vdd    = 3.3
 .param t_ramp = 10u
+.param rplate = 1
 
 * supply and reference
 vsup   vdd_src 0 pwl(0 {start * vdd} {t_ramp} {vdd})
@@ -27,14 +28,15 @@ rhi    hi high 1k
 rlo    lo low 1k
 
 * plates in spin phase 1
-.model plate hall_plate dr={dr_plate}
+.model plate hall_plate dr={dr_plate} rs={18k * rplate} rd={8k * rplate}
 npa    pa1 pa2 pa3 pa4 field plate
 npb    pb1 pb2 pb3 pb4 field plate
-xspin  vdd 0 pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn tinp tinn
+xspin  vdd 0 pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn tinp tinn vcm
 +      high low high low low high low high
-+      junc juncb low high low high low high spin_matrix
++      junc juncb low high low high low high
++      low high low high low high low high spin_matrix
 
 * bias, references, test mirror off
-xbias  vdd 0 iref src snkb inp inn vcm iamp tbias plate_bias
+xbias  vdd 0 iref src snkb inp inn vcm iamp tbias high low plate_bias
 xvcm   vdd 0 vcm vcm_gen
 xtest  vdd 0 tbias tinp tinn vcm low high low high test_mirror

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt seq_drive vdd_core vss clk rst_n spin_dir test_en ph1 ph2 ph3 ph4
-+ rst chop test_sel test_pol valid
++ rst hold chop test_sel test_pol valid
 
 * inputs at half the core supply
 ain    [%vd(clk vss) %vd(rst_n vss) %vd(spin_dir vss) %vd(test_en vss)]
@@ -19,7 +19,7 @@ aseen  [d_rst_n d_arm] d_rst_seen seq_or
 
 * sequencer, ports in declaration order
 aseq   [d_clk d_rst_seen d_spin_dir d_test_en]
-+      [d_ph1 d_ph2 d_ph3 d_ph4 d_rst d_chop d_test_sel d_test_pol d_valid]
++      [d_ph1 d_ph2 d_ph3 d_ph4 d_rst d_hold d_chop d_test_sel d_test_pol d_valid]
 +      seq_logic
 
 * XSPICE starts every output at 0, which leaves the integrator without a DC
@@ -34,14 +34,15 @@ aprph  [d_ph1 d_power] d_ph1_out seq_or
 * outputs with 2 ns edges, each through the output resistance and wire of a
 * flop into its buffer. Bridges that drove the buffers directly stopped 4 of
 * 46 frame runs with "timestep too small" a few ns after a spin edge.
-aout   [d_ph1_out d_ph2 d_ph3 d_ph4 d_rst_out d_chop d_test_sel d_test_pol d_valid]
-+      [q_ph1 q_ph2 q_ph3 q_ph4 q_rst q_chop q_test_sel q_test_pol q_valid]
+aout   [d_ph1_out d_ph2 d_ph3 d_ph4 d_rst_out d_hold d_chop d_test_sel d_test_pol d_valid]
++      [q_ph1 q_ph2 q_ph3 q_ph4 q_rst q_hold q_chop q_test_sel q_test_pol q_valid]
 +      seq_out
 rqph1  q_ph1      a_ph1      1k
 rqph2  q_ph2      a_ph2      1k
 rqph3  q_ph3      a_ph3      1k
 rqph4  q_ph4      a_ph4      1k
 rqrst  q_rst      a_rst      1k
+rqhold q_hold     a_hold     1k
 rqchop q_chop     a_chop     1k
 rqtsel q_test_sel a_test_sel 1k
 rqtpol q_test_pol a_test_pol 1k
@@ -51,6 +52,7 @@ cwph2  a_ph2      vss        5f
 cwph3  a_ph3      vss        5f
 cwph4  a_ph4      vss        5f
 cwrst  a_rst      vss        5f
+cwhold a_hold     vss        5f
 cwchop a_chop     vss        5f
 cwtsel a_test_sel vss        5f
 cwtpol a_test_pol vss        5f
@@ -62,6 +64,7 @@ xbph2  ph2      a_ph2      vdd_core vss sg13g2_buf_2
 xbph3  ph3      a_ph3      vdd_core vss sg13g2_buf_2
 xbph4  ph4      a_ph4      vdd_core vss sg13g2_buf_2
 xbrst  rst      a_rst      vdd_core vss sg13g2_buf_2
+xbhold hold     a_hold     vdd_core vss sg13g2_buf_2
 xbchop chop     a_chop     vdd_core vss sg13g2_buf_2
 xbtsel test_sel a_test_sel vdd_core vss sg13g2_buf_2
 xbtpol test_pol a_test_pol vdd_core vss sg13g2_buf_2

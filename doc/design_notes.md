@@ -72,3 +72,15 @@ The output chopper now sits at the first stage's high-impedance outputs (o1p, o1
 | pm_hold after three attempts: 27, 16 and 23 degrees at tt, ss and ff (copies of the loop deck at C_INT 4.0 pF), and 25.9, 15.4 and 22.8 degrees with C_INT 5.3 pF (CI run of 3bd45f6). | Attempt 1: the nulling resistor from 4.9 to 15.6 kohm, whose zero gives back phase below the crossing (21, - and 18 degrees at tt, ss and ff; 26 and 39 kohm move the crossing up and lose it again). Attempt 2: a faster gain boost (2 uA) and a larger second-stage input: +3 degrees, and the larger input device moved the crossing up. Attempt 3: a larger Miller capacitor (with the faster boost, 41 and 38 degrees at tt and ff with 21 um, 55 and 52 degrees with 24 um), which lowers the plateau below 1.5 at ff after C_INT is trimmed, and a differential capacitor across INP and INN (33 to 44 degrees with 2 pF), which loads the output through C_INT as much as it cuts the feedback factor. | The Miller capacitor stays at 19 um, the largest that keeps the plateau above 1.5 at every corner. Reaching 55 degrees needs the second stage's pole near 45 MHz, about 400 uS of gm5, which the power row (288 uW of 300 at tt) does not leave. |
 | The first build's C_INT of 4.0 pF gave 9.90 mV/mT at tt with the new amplifier (signoff sim). | The plateau rose from 1.11 to 1.54, so the velocity term G_D/omega_u shrank. | C_INT is 16 units of 0.33 pF a side (5.3 pF): 7.97 mV/mT at tt and 7.60 at ss_3v0_m40c (signoff sim), plateau 1.77 at ff_3v6_85c and 2.38 at ss. |
 | In the mismatch run at tt the offsets reached -878 to +712 uT, and they followed each sample's chopped offset (signoff sim of offset --samples 10 on ea38845). | Part of it was the bench. The sequencer reads the clock through an adc_bridge, which sees an edge only at a time point, and the clock node carried no capacitance for the step control to watch. At two of the window's eight chopper edges the solver stepped from the start of the clock edge to 10 ns after it, and the clock reached Icarus 10 ns late (sample 6 at tt: clock to chop 3.07 ns at six edges and 13.0 ns at two), so the chopper states were unequal by about 25 ns, about 300 uT with 2 mV of chopped offset. A digital oscillator in place of the analog clock made every edge exact but stopped the runs with "time reversal in Icarus Shim VPI" at its falling edges (offset and startup at tt). | The bench clock has 1 ns edges into 1 pF, the load of a clock pin and its route (bench/common/frame.inc): clock to chop 3.62 to 3.79 ns at every edge, the chopper states equal within 2.3 ns over the window, and sample 6 reads -556 instead of -878 uT forward (copies of its deck, first frame). What remains follows the chopped offset too and is listed in signoff/pending (offset_mismatch). |
+
+## 5. Frame with a Hold Cycle and Junction-Open Slots
+
+Cycle 0 of the frame is a hold cycle: the junctions open, a clamp (clamp_gate, driven by clamp_drive) holds each sense pair at vcm, and valid falls in its middle. The plate-bias trim is held on a 0.3 pF capacitor through the hold cycle and the reset (hold high), and settles freely in the power-on reset, where the sequencer asserts rst alone. The chopper turns at the spin edge. Junction-open slots of about 30 ns after every spin edge, from an RC delay between two inverters (about 31 ns at tt, 47 ns at ss_3v0_m40c and 19 ns at ff_3v6_85c, a run of the cell alone), with the chopper edge 10 ns into the slot, were built and taken out again, as the last row gives. The rows below are the failures met while the frame was rebuilt (signoff sim runs in a copy of the work tree, and copies of their decks run by ngspice). This frame is on the branch frame-hold, not yet on main, and its last version has not been run.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The trim's control voltage stepped by -13 mV when its hold switch opened, and vcm rose by about 50 mV in the hold cycle. | The charge of the 1u/0.45u hold switch on 0.15 pF, and the plates' common-mode current that the step leaves flowing into vcm through the clamps. | A half-size dummy switch on the held node and 0.3 pF of hold capacitance: the step then read -1.0 mV on the nominal run at tt. |
+| The first cut's offset runs printed slopes near 0 and offsets up to 1e6 uT, because the first valid pulse fell 0.5 us after the first frame started and every bench read its first figure from the power-on reset. | While reset, the cycle count waits in the last cycle, which the falling-edge flop of valid took for the end of a frame. | valid rises only once a frame has started. |
+| Frames stopped with "timestep too small" at node vdd 31 to 35 ns after a spin edge, the end of a slot, in 8 of 11 runs of the offset bench at tt. A 30 ns step limit, a 10 ns step limit and the set stack of the junction latches (a floating node at -0.3 V) were each tried and did not cure it in every run. Gear through the whole run did, at 1.7 times the time points. | A clamp of about 1 kohm (a fifth of the junction tgate) closed against the arriving pair's junction at the same instant, a stiff path from the amplifier's virtual ground to vcm that the trapezoidal rule could not follow; runs without clamps, and runs with clamps but no slot, did not stop. | A 0.6u/0.45u clamp of about 6 kohm, which still settles the pair in about 1 ns. The failing run then ran to its end with the trapezoidal rule. |
+| The first cut of the clamp and slot control (stdcell decode and a level shifter per clamp) cost about 2.5 times the CPU of a frame of the landing before (53 us of the offset deck at tt: 11411 time points and 43854 iterations against 7580 and 22654). | Each spin edge now has two groups of events, the edge and the end of its slot, and the decode added about 170 transistors. | Each clamp is driven by a three-input NOR of its pair's link and junction gates (clamp_drive, eight transistors), the junction latches are set by one AND of the phase, its delayed copy and the hold condition, and the offset bench keeps two frames (0 and +10 mT, forward), since the reverse frame doubled the mismatch run's cost. |
+| With the 6 kohm clamp, every run of the offset bench at tt (nominal and ten samples), the overrange bench at tt and the slope bench at ss_3v0_m40c still stopped with "timestep too small" at the end of a slot, 33 to 50 ns after a spin edge. Gear through the whole run, or gear switched on for 60 ns around each slot's end, ran the failing decks to 60 us, at about 2.9 times the CPU of a frame of the landing before, which puts CI far beyond 45 minutes. | The trapezoidal rule cannot follow the junction closing onto the amplifier's input while the plates are off, at an instant that no source marks. Not cured in the circuit. | The slots were taken out: the junctions close at the spin edge again, the clamps act only in the hold cycle (and for the nanosecond of each edge), and the chopper turns at the spin edge. The slot and chopper delay cells were removed. This version has not been run yet. |
