@@ -54,8 +54,8 @@ records: all
 	  echo "work tree at commit $$(git rev-parse --short HEAD) on $$(date -u +%Y-%m-%d)."; echo; \
 	  signoff sim records/hall_afe_records.toml offset_clean 2>&1; } | tee doc/records/offset_clean.txt
 
-# Charge of one forward and one reverse spin edge at tt, with the slots and
-# clamps and with the switch control of ca20d6d, the landing before them.
+# Charge of one forward and one reverse spin edge at tt, with the clamps and
+# with the switch control of ca20d6d, the landing before them.
 edge: all
 	@mkdir -p $(BUILD)/edge doc/records
 	{ git show ca20d6d:spice/spin_ctrl.spice | sed 's/\bspin_ctrl\b/spin_ctrl_before/g'; \

@@ -6,7 +6,7 @@
 .include ../spice/spin_matrix.spice
 .include common/edge.inc
 
-* window cycle, junction-open slots and clamps
+* window cycle, with the clamps
 xctrl  vdd 0 vdd_core ph1 ph2 low_core low_core low_core low_core low_core
 +      low_core low_core
 +      b1 b1b b2 b2b b3 b3b b4 b4b j1 j1b j2 j2b j3 j3b j4 j4b c1 c1b c2 c2b c3 c3b c4 c4b

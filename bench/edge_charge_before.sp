@@ -1,7 +1,7 @@
-* edge_charge_before.sp   the same edges without slots and clamps
+* edge_charge_before.sp   the same edges without the clamps
 *-----------------------------------------------------------------------------
 * The switch control and matrix of the landing before the clamps, taken from
-* its commit by make records.
+* its commit by make edge.
 
 .include common/cells.inc
 .include ../build/edge/before.spice

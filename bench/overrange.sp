@@ -35,15 +35,28 @@ let t_start1 = t_end1 - 64.5u
 meas tran peak_v max vout from=$&t_start1 to=$&t_end1
 let slope_mv_mt = 1000 * (v_ten - v_zero) / 10
 
-* The first frame asks 500 mT times the slope of the two after it. A ratio
-* of its peak to that near 1 means that it converted without clipping.
-if abs(slope_mv_mt) < 1e-6
-  let peak_ratio = 1e12
-  let offset_ut  = 1e12
+* clipping of the first frame
+* The output's rise over the last 8 us of the +500 mT window against its rise
+* over the first 8 us. A frame that clipped has stopped rising at its end.
+let t_early0 = t_start1 + 2u
+let t_early1 = t_start1 + 10u
+let t_late0  = t_end1 - 8.5u
+let t_late1  = t_end1 - 0.5u
+meas tran v_early0 find vout at=$&t_early0
+meas tran v_early1 find vout at=$&t_early1
+meas tran v_late0  find vout at=$&t_late0
+meas tran v_late1  find vout at=$&t_late1
+if abs(v_early1 - v_early0) < 1e-6
+  let clip_ratio = 1e12
 else
-  let peak_ratio = peak_v / (500 * slope_mv_mt / 1000)
-  let offset_ut  = 1e6 * v_zero / slope_mv_mt
+  let clip_ratio = (v_late1 - v_late0) / (v_early1 - v_early0)
 end
-print peak_v peak_ratio slope_mv_mt offset_ut
+
+if abs(slope_mv_mt) < 1e-6
+  let offset_ut = 1e12
+else
+  let offset_ut = 1e6 * v_zero / slope_mv_mt
+end
+print peak_v clip_ratio slope_mv_mt offset_ut
 .endc
 .end

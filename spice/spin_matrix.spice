@@ -22,9 +22,9 @@
 * that is on INP or INN, so that the test current leaves through the same
 * link and junction switch and sees the same divider.
 * A clamp joins each pair's A terminal to vcm while the pair is a sense pair
-* and both its junctions are open, in the slot after every spin edge and in
-* the hold cycle, so the arriving pairs settle at vcm before they reach INP
-* and INN, and the plates keep their common mode while the result is held.
+* and both its junctions are open, which is the hold cycle and the instant
+* of each spin edge, so that the plates keep their common mode while the
+* result is held.
 
 .subckt spin_matrix vdd vss pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 src snk inp inn
 + tinp tinn vcm b1 b1b b2 b2b b3 b3b b4 b4b j1 j1b j2 j2b j3 j3b j4 j4b

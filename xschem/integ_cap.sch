@@ -122,10 +122,10 @@ N 4220 210 4220 180 {lab=xn}
 N 4520 210 4520 180 {lab=xn}
 N 4220 180 4370 180 {lab=xn}
 N 4370 180 4520 180 {lab=xn}
-N 4220 270 4220 300 {lab=vcm}
-N 4520 270 4520 300 {lab=vcm}
-N 4220 300 4370 300 {lab=vcm}
-N 4370 300 4520 300 {lab=vcm}
+N 4220 270 4220 300 {lab=rvn}
+N 4520 270 4520 300 {lab=rvn}
+N 4220 300 4370 300 {lab=rvn}
+N 4370 300 4520 300 {lab=rvn}
 N 4820 240 4900 240 {lab=vss}
 C {lab_pin.sym} 4900 240 0 1 {name=l9 lab=vss}
 N 5120 240 5200 240 {lab=vdd}
@@ -153,8 +153,9 @@ N 3950 120 4370 120 {lab=xn}
 N 4370 120 4970 120 {lab=xn}
 N 4370 180 4370 120 {lab=xn}
 N 4970 180 4970 120 {lab=xn}
-N 4370 300 4370 340 {lab=vcm}
-C {lab_pin.sym} 4370 340 0 1 {name=l16 lab=vcm}
+N 4370 300 4370 340 {lab=rvn}
+C {sg13g2_pr/rhigh.sym} 4370 370 0 0 {name=RVN w=0.5e-6 l=16e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4370 400 0 1 {name=l16 lab=vcm}
 N 4970 300 4970 360 {lab=outn}
 N 4970 360 5400 360 {lab=outn}
 N 5400 360 5500 360 {lab=outn}
@@ -165,7 +166,10 @@ T {C_INT, 16 units of 0.33 pF a side (5.3 pF), trimmed for 8 mV/mT at tt} 0 -60 
 T {reset, output to input, so C_INT stores the offset.
 2 um / 4 um, small for the charge at release} 3900 -230 0 0 0.2 0.2 {}
 T {reset, plate to vcm. 0.5 um, as it settles
-the plate only, least charge at release} 4080 380 0 0 0.2 0.2 {}
+the plate only, least charge at release} 4080 460 0 0 0.2 0.2 {}
+T {about 45 kohm: a zero that lifts the reset
+common-mode loop from 9 to about 70 deg at tt
+(C_INT on a buffered vcm), settling in 0.25 us} 4420 350 0 0 0.2 0.2 {}
 T {integrate. 10 um / 20 um for a low R_on,
 as C_eff carries 1 + R_on G_D} 4680 410 0 0 0.2 0.2 {}
 T {wire load} -200 80 0 0 0.2 0.2 {}
@@ -231,10 +235,10 @@ N 4220 1010 4220 980 {lab=xp}
 N 4520 1010 4520 980 {lab=xp}
 N 4220 980 4370 980 {lab=xp}
 N 4370 980 4520 980 {lab=xp}
-N 4220 1070 4220 1100 {lab=vcm}
-N 4520 1070 4520 1100 {lab=vcm}
-N 4220 1100 4370 1100 {lab=vcm}
-N 4370 1100 4520 1100 {lab=vcm}
+N 4220 1070 4220 1100 {lab=rvp}
+N 4520 1070 4520 1100 {lab=rvp}
+N 4220 1100 4370 1100 {lab=rvp}
+N 4370 1100 4520 1100 {lab=rvp}
 N 4820 1040 4900 1040 {lab=vss}
 C {lab_pin.sym} 4900 1040 0 1 {name=l25 lab=vss}
 N 5120 1040 5200 1040 {lab=vdd}
@@ -262,8 +266,9 @@ N 3950 920 4370 920 {lab=xp}
 N 4370 920 4970 920 {lab=xp}
 N 4370 980 4370 920 {lab=xp}
 N 4970 980 4970 920 {lab=xp}
-N 4370 1100 4370 1140 {lab=vcm}
-C {lab_pin.sym} 4370 1140 0 1 {name=l32 lab=vcm}
+N 4370 1100 4370 1140 {lab=rvp}
+C {sg13g2_pr/rhigh.sym} 4370 1170 0 0 {name=RVP w=0.5e-6 l=16e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4370 1200 0 1 {name=l32 lab=vcm}
 N 4970 1100 4970 1160 {lab=outp}
 N 4970 1160 5400 1160 {lab=outp}
 N 5400 1160 5500 1160 {lab=outp}
@@ -274,10 +279,15 @@ T {C_INT, 16 units of 0.33 pF a side (5.3 pF), trimmed for 8 mV/mT at tt} 0 740 
 T {reset, output to input, so C_INT stores the offset.
 2 um / 4 um, small for the charge at release} 3900 570 0 0 0.2 0.2 {}
 T {reset, plate to vcm. 0.5 um, as it settles
-the plate only, least charge at release} 4080 1180 0 0 0.2 0.2 {}
+the plate only, least charge at release} 4080 1260 0 0 0.2 0.2 {}
+T {about 45 kohm: a zero that lifts the reset
+common-mode loop from 9 to about 70 deg at tt
+(C_INT on a buffered vcm), settling in 0.25 us} 4420 1150 0 0 0.2 0.2 {}
 T {integrate. 10 um / 20 um for a low R_on,
 as C_eff carries 1 + R_on G_D} 4680 1210 0 0 0.2 0.2 {}
 T {wire load} -200 880 0 0 0.2 0.2 {}
 T {wire load, bottom
 plates and route} 3900 1000 0 0 0.2 0.2 {}
 T {L 0.45 um on every switch, the shortest hv NMOS gate} 4200 1300 0 0 0.2 0.2 {}
+C {lab_wire.sym} 4370 320 0 0 {name=l90 sig_type=std_logic lab=rvn}
+C {lab_wire.sym} 4370 1120 0 0 {name=l91 sig_type=std_logic lab=rvp}

@@ -48,17 +48,17 @@ else
 end
 
 * trim and vcm across the reset of frame 2
-* The window of frame 1 ends 0.5 us before valid falls, frame 2's reset
-* starts 0.5 us after it and releases 3 us later.
+* The window of frame 1 ends 0.5 us before valid falls, and frame 2's reset
+* releases 3.5 us after it. Both are held against their values at the end of
+* the window.
 let t_window_end   = t_read - 0.51u
-let t_reset_entry  = t_read + 0.49u
 let t_release      = t_read + 3.5u
 let t_release_late = t_release + 0.1u
 meas tran trim_end    find v(xdut.xbias.trimg) at=$&t_window_end
 meas tran trim_next   find v(xdut.xbias.trimg) at=$&t_release_late
-meas tran vcm_entry   find v(xdut.vcm) at=$&t_reset_entry
+meas tran vcm_window  find v(xdut.vcm) at=$&t_window_end
 meas tran vcm_release find v(xdut.vcm) at=$&t_release
 let trim_step_mv  = 1000 * (trim_next - trim_end)
-let vcm_settle_mv = 1000 * (vcm_release - vcm_entry)
+let vcm_settle_mv = 1000 * (vcm_release - vcm_window)
 print slope_mv_mt offset_ut read_ramp_ut_ns trim_step_mv vcm_settle_mv
 .endc

@@ -75,7 +75,7 @@ The output chopper now sits at the first stage's high-impedance outputs (o1p, o1
 
 ## 5. Frame with a Hold Cycle and Junction-Open Slots
 
-Cycle 0 of the frame is a hold cycle: the junctions open, a clamp (clamp_gate, driven by clamp_drive) holds each sense pair at vcm, and valid falls in its middle. The plate-bias trim is held on a 0.3 pF capacitor through the hold cycle and the reset (hold high), and settles freely in the power-on reset, where the sequencer asserts rst alone. The chopper turns at the spin edge. Junction-open slots of about 30 ns after every spin edge, from an RC delay between two inverters (about 31 ns at tt, 47 ns at ss_3v0_m40c and 19 ns at ff_3v6_85c, a run of the cell alone), with the chopper edge 10 ns into the slot, were built and taken out again, as the last row gives. The rows below are the failures met while the frame was rebuilt (signoff sim runs in a copy of the work tree, and copies of their decks run by ngspice). This frame is on the branch frame-hold, not yet on main, and its last version has not been run.
+Cycle 0 of the frame is a hold cycle: the junctions open, a clamp (clamp_gate, driven by clamp_drive) holds each sense pair at vcm, and valid falls in its middle. The plate-bias trim is held on a 0.3 pF capacitor through the hold cycle and the reset (hold high), and settles freely in the power-on reset, where the sequencer asserts rst alone. The chopper turns at the spin edge. Junction-open slots of about 30 ns after every spin edge, from an RC delay between two inverters (about 31 ns at tt, 47 ns at ss_3v0_m40c and 19 ns at ff_3v6_85c, a run of the cell alone), with the chopper edge 10 ns into the slot, were built and taken out again after three attempts, as the fifth row gives (slots in signoff/pending). vcm is buffered by a pair of source followers, and each plate of C_INT reaches vcm in reset through 45 kohm. The rows below are the failures met while the frame was rebuilt, in the order they were met (signoff sim runs in copies of the work tree, and copies of their decks run by ngspice).
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -83,4 +83,7 @@ Cycle 0 of the frame is a hold cycle: the junctions open, a clamp (clamp_gate, d
 | The first cut's offset runs printed slopes near 0 and offsets up to 1e6 uT, because the first valid pulse fell 0.5 us after the first frame started and every bench read its first figure from the power-on reset. | While reset, the cycle count waits in the last cycle, which the falling-edge flop of valid took for the end of a frame. | valid rises only once a frame has started. |
 | Frames stopped with "timestep too small" at node vdd 31 to 35 ns after a spin edge, the end of a slot, in 8 of 11 runs of the offset bench at tt. A 30 ns step limit, a 10 ns step limit and the set stack of the junction latches (a floating node at -0.3 V) were each tried and did not cure it in every run. Gear through the whole run did, at 1.7 times the time points. | A clamp of about 1 kohm (a fifth of the junction tgate) closed against the arriving pair's junction at the same instant, a stiff path from the amplifier's virtual ground to vcm that the trapezoidal rule could not follow; runs without clamps, and runs with clamps but no slot, did not stop. | A 0.6u/0.45u clamp of about 6 kohm, which still settles the pair in about 1 ns. The failing run then ran to its end with the trapezoidal rule. |
 | The first cut of the clamp and slot control (stdcell decode and a level shifter per clamp) cost about 2.5 times the CPU of a frame of the landing before (53 us of the offset deck at tt: 11411 time points and 43854 iterations against 7580 and 22654). | Each spin edge now has two groups of events, the edge and the end of its slot, and the decode added about 170 transistors. | Each clamp is driven by a three-input NOR of its pair's link and junction gates (clamp_drive, eight transistors), the junction latches are set by one AND of the phase, its delayed copy and the hold condition, and the offset bench keeps two frames (0 and +10 mT, forward), since the reverse frame doubled the mismatch run's cost. |
-| With the 6 kohm clamp, every run of the offset bench at tt (nominal and ten samples), the overrange bench at tt and the slope bench at ss_3v0_m40c still stopped with "timestep too small" at the end of a slot, 33 to 50 ns after a spin edge. Gear through the whole run, or gear switched on for 60 ns around each slot's end, ran the failing decks to 60 us, at about 2.9 times the CPU of a frame of the landing before, which puts CI far beyond 45 minutes. | The trapezoidal rule cannot follow the junction closing onto the amplifier's input while the plates are off, at an instant that no source marks. Not cured in the circuit. | The slots were taken out: the junctions close at the spin edge again, the clamps act only in the hold cycle (and for the nanosecond of each edge), and the chopper turns at the spin edge. The slot and chopper delay cells were removed. This version has not been run yet. |
+| With the 6 kohm clamp, every run of the offset bench at tt (nominal and ten samples), the overrange bench at tt and the slope bench at ss_3v0_m40c still stopped with "timestep too small" at the end of a slot, 33 to 50 ns after a spin edge. Gear through the whole run, or gear switched on for 60 ns around each slot's end, ran the failing decks to 60 us, at about 2.9 times the CPU of a frame of the landing before, which puts CI far beyond 45 minutes. | The trapezoidal rule cannot follow the junction closing onto the amplifier's input while the plates are off, at an instant that no source marks. Not cured in the circuit. | The slots were taken out: the junctions close at the spin edge again, the clamps act only in the hold cycle (and for the nanosecond of each edge), and the chopper turns at the spin edge. The slot and chopper delay cells were removed. Without them the offset deck at tt ran to its end and read +91.2 uT, with read_ramp -0.0006 uT/ns and the trim's step -3.0 mV (signoff sim). |
+| After a frame at +500 mT the zero-field frame read +1039.6 uT against +91.2 uT in the offset deck (overrange at tt, signoff sim), and vcm stood 30.8 mV away from its value at reset entry when the reset released. | vcm was a 1.46 Mohm divider with 1.2 pF. In reset the output plates of C_INT (10.6 pF) sit on vcm, so above about 37 kHz vcm followed the input common mode at 0.9 of its swing, and the amplifier's CMFB, which refers to vcm, lost most of its loop gain. After the clipped frame vcm swung between 0.88 and 2.87 V in the reset and had not settled at release (a copy of the deck's first two frames). | vcm is buffered by an NMOS and a PMOS source follower whose gates sit on a diode pair inside the divider, so each follower sees its diode's bias and body, and the pair is class AB for the step that C_INT draws. It takes 2.1 uA at tt against the divider's 2.3 uA before. The zero-field frame after overrange then read 0.785 mV against 0.722 mV on its own, and vcm swung between 0.57 and 2.05 V inside the reset and stood within 18 mV at release (the same copy). |
+| With vcm buffered, pm_cm_amp_reset fell from 38.8 to 9.4 degrees at tt (loop bench, signoff sim). | The weak vcm had put C_INT in series with its 1.2 pF, which hid the full C_INT from the amplifier's common-mode loop in reset. On a stiff vcm both plates load the outputs to AC ground. | A 45 kohm rhigh resistor between each plate's vcm switch and vcm, a zero near 0.7 MHz that settles the plate in about 0.25 us. In copies of the loop deck at tt 10, 30 and 60 kohm gave 33.4, 61.8 and 77.7 degrees. With 45 kohm the row reads 74.1, 74.9 and 73.8 degrees at tt, ss_3v0_m40c and ff_3v6_85c (signoff sim). |
+| With the buffer, the loop deck's operating point failed ("Transient op failed, timestep too small") at ss_3v0_m40c, and the amp_ac deck read cm_err -67.8 mV at tt (signoff sim). A transient of the amp_ac deck showed vcm swinging between 1.20 and 2.11 V and the output common mode between 1.23 and 2.16 V, and the deck's operating point landed at a different point of that swing in each analysis. | In amp_ac, C_INT returns to vcm through the plate conductance, so the followers drove C_INT as a capacitive load. With gates fed from about 30 kohm the followers turn inductive at such a load, and the node rang with the CMFB, which refers to it. | 0.6 pF on each follower gate and 4.8 pF on vcm (two 40u x 40u cmim to the rails, against 1.2 pF before). In copies of the decks 0.6 pF on the gates alone left +-2 mV of ringing in amp_ac and the ss loop operating point still failed, and 4.8 pF alone ran the loop deck at ss. With both, the amp_ac transient stays flat, cm_out reads -3.2, +7.9 and -8.0 mV at tt, ss_3v0_m40c and ff_3v6_85c, and the loop deck runs at every corner (signoff sim). |
