@@ -404,8 +404,8 @@ the case of section 2 stands open as read_timing in signoff/pending.
 
 The third landing was read as a whole and run on a clean clone, and the
 revised plan was worked through by hand. The table keeps each finding with
-its fix and the test or run that covers it. Findings 4 to 7 and the minor
-ones belong to the frame, the plate and the trim, which are not rebuilt yet.
+its fix and the test or run that covers it. Finding 7 belongs to the
+behavioural model, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -433,9 +433,13 @@ ones belong to the frame, the plate and the trim, which are not rebuilt yet.
        200 uT at tt and 3 of 10 at ss (same run), see signoff/pending
    * - Each chopper edge leaves a charge that no held-state bench sees.
      - serious
-     - Not done here: the junction-open slots with clamps belong to the
-       frame. amp_offset clocks the chopper for one window with and
-       without a 30 ns junction-open slot around each edge.
+     - Not done: junction-open slots of about 30 ns, with the clamps on
+       and the chopper edge inside, were built and removed after three
+       attempts, because the trapezoidal rule stopped at every slot's end
+       and gear costs about 2.9 times a frame's CPU (slots in
+       signoff/pending, doc/design_notes.md section 5). The chopper turns
+       at the spin edge. amp_offset clocks the chopper for one window with
+       and without a 30 ns junction-open slot around each edge.
      - amp_offset (window_ut, window_slot_ut)
      - nominal: 0.0068 and -0.135 uT at tt, 0.010 and -0.129 uT at ss,
        -0.339 and -0.445 uT at ff (CI run of 3bd45f6); with mismatch the
@@ -453,19 +457,33 @@ ones belong to the frame, the plate and the trim, which are not rebuilt yet.
        3bd45f6)
    * - The result is read from a ramping output.
      - serious
-     - Not done (hold cycle).
-     - offset (read_ramp_ut_ns)
-     - open (read_timing)
+     - Cycle 0 is a hold cycle (the new hold port): the junctions open, a
+       clamp holds each sense pair at vcm, and valid falls in its middle.
+     - offset (read_ramp at every corner, read_ramp_mismatch over the ten
+       samples at tt and ss)
+     - READ_RAMP_RESULT
    * - Two loops own the input common mode in reset.
      - serious
-     - Not done (trim held in reset).
-     - loop (pm_cm_bias_reset)
-     - open
+     - The trim is held on 0.3 pF, with a half-size dummy switch, through
+       the hold cycle and the reset, and settles freely in the power-on
+       reset. pm_cm_bias_reset is replaced by trim_step, because with the
+       trim held the plate-bias loop is open in reset by design and has no
+       margin to read; what the frame needs is that the trim does not move
+       across a reset.
+     - offset (trim_step, the control voltage at reset release against
+       the end of the window before, within 5 mV)
+     - TRIM_RESULT
    * - No bench shows recovery from overrange.
      - serious
-     - Not done (overrange bench).
-     - overrange (not built)
-     - open (reset_entry)
+     - The overrange bench runs +500 mT, 0 and +10 mT frames. Its first
+       runs read +1039.6 uT after the clipped frame at tt, because C_INT
+       pulled the unbuffered vcm through the reset; vcm is now buffered
+       by a class-AB follower pair, and each C_INT plate reaches it
+       through 45 kohm (doc/design_notes.md, section 5).
+     - overrange (overrange_clip, the output's rise over the last 8 us of
+       the window against the first 8 us, below 0.1; overrange_offset
+       within 200 uT) at every corner
+     - OVERRANGE_RESULT
    * - The effective capacitance mixed two plateaus.
      - serious
      - Not done (model).
@@ -479,7 +497,8 @@ copy of the ota, in the held states of the amp_offset bench at tt: the
 unchopped residual reads 1.25 and 1.41 nV, within its 30 nV row (about
 3.8 and 4.2 nV for 3 mV if it scales linearly, which was not run).
 
-Minor findings: the mirror bench has no row (not done), ten xschem cells
-were grids of labelled devices (ota, chopper, cmfb and integ_cap are now
-wired; plate_bias, tgate, test_mirror, level_shift, skew_shift and vcm_gen
-are not), and the frame decks carried the history of their runs (not done).
+Minor findings: the mirror bench now has the row mirror_ratio, its ratio
+within 3 % of 1/370 (+2.14 % at tt, signoff sim of 22d1617), every xschem
+cell is a wired schematic in signal-flow order, and the frame decks keep a
+sentence on what each setting does, with the runs behind it in
+doc/design_notes.md.

@@ -50,10 +50,10 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 4800 240 0 0 {name=MNIN l=0.45u w=10u ng=2 m=1 mo
 C {sg13g2_pr/sg13_hv_pmos.sym} 5100 240 0 0 {name=MPIN l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4800 1040 0 0 {name=MNIP l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5100 1040 0 0 {name=MPIP l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 240 0 0 {name=MNVN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4500 240 0 0 {name=MPVN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1040 0 0 {name=MNVP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4500 1040 0 0 {name=MPVP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 240 0 0 {name=MNVN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 240 0 0 {name=MPVN l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1040 0 0 {name=MNVP l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 1040 0 0 {name=MPVP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -140 0 0 {name=MNFN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4800 -140 0 0 {name=MPFN l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4500 660 0 0 {name=MNFP l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -154,7 +154,7 @@ N 4370 120 4970 120 {lab=xn}
 N 4370 180 4370 120 {lab=xn}
 N 4970 180 4970 120 {lab=xn}
 N 4370 300 4370 340 {lab=rvn}
-C {sg13g2_pr/rhigh.sym} 4370 370 0 0 {name=RVN w=0.5e-6 l=16e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 4370 370 0 0 {name=RVN w=0.5e-6 l=11e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4370 400 0 1 {name=l16 lab=vcm}
 N 4970 300 4970 360 {lab=outn}
 N 4970 360 5400 360 {lab=outn}
@@ -165,11 +165,11 @@ N 4670 -260 4670 -200 {lab=outn}
 T {C_INT, 16 units of 0.33 pF a side (5.3 pF), trimmed for 8 mV/mT at tt} 0 -60 0 0 0.2 0.2 {}
 T {reset, output to input, so C_INT stores the offset.
 2 um / 4 um, small for the charge at release} 3900 -230 0 0 0.2 0.2 {}
-T {reset, plate to vcm. 0.5 um, as it settles
-the plate only, least charge at release} 4080 460 0 0 0.2 0.2 {}
-T {about 45 kohm: a zero that lifts the reset
-common-mode loop from 9 to about 70 deg at tt
-(C_INT on a buffered vcm), settling in 0.25 us} 4420 350 0 0 0.2 0.2 {}
+T {reset, plate to vcm. 2 um, so that the plate
+settles from the rail within the reset at ss} 4080 460 0 0 0.2 0.2 {}
+T {about 30 kohm: a zero that lifts the reset
+common-mode loop from 9 to about 80 deg
+(C_INT on a buffered vcm)} 4420 350 0 0 0.2 0.2 {}
 T {integrate. 10 um / 20 um for a low R_on,
 as C_eff carries 1 + R_on G_D} 4680 410 0 0 0.2 0.2 {}
 T {wire load} -200 80 0 0 0.2 0.2 {}
@@ -267,7 +267,7 @@ N 4370 920 4970 920 {lab=xp}
 N 4370 980 4370 920 {lab=xp}
 N 4970 980 4970 920 {lab=xp}
 N 4370 1100 4370 1140 {lab=rvp}
-C {sg13g2_pr/rhigh.sym} 4370 1170 0 0 {name=RVP w=0.5e-6 l=16e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 4370 1170 0 0 {name=RVP w=0.5e-6 l=11e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4370 1200 0 1 {name=l32 lab=vcm}
 N 4970 1100 4970 1160 {lab=outp}
 N 4970 1160 5400 1160 {lab=outp}
@@ -278,11 +278,11 @@ N 4670 540 4670 600 {lab=outp}
 T {C_INT, 16 units of 0.33 pF a side (5.3 pF), trimmed for 8 mV/mT at tt} 0 740 0 0 0.2 0.2 {}
 T {reset, output to input, so C_INT stores the offset.
 2 um / 4 um, small for the charge at release} 3900 570 0 0 0.2 0.2 {}
-T {reset, plate to vcm. 0.5 um, as it settles
-the plate only, least charge at release} 4080 1260 0 0 0.2 0.2 {}
-T {about 45 kohm: a zero that lifts the reset
-common-mode loop from 9 to about 70 deg at tt
-(C_INT on a buffered vcm), settling in 0.25 us} 4420 1150 0 0 0.2 0.2 {}
+T {reset, plate to vcm. 2 um, so that the plate
+settles from the rail within the reset at ss} 4080 1260 0 0 0.2 0.2 {}
+T {about 30 kohm: a zero that lifts the reset
+common-mode loop from 9 to about 80 deg
+(C_INT on a buffered vcm)} 4420 1150 0 0 0.2 0.2 {}
 T {integrate. 10 um / 20 um for a low R_on,
 as C_eff carries 1 + R_on G_D} 4680 1210 0 0 0.2 0.2 {}
 T {wire load} -200 880 0 0 0.2 0.2 {}

@@ -75,7 +75,7 @@ The output chopper now sits at the first stage's high-impedance outputs (o1p, o1
 
 ## 5. Frame with a Hold Cycle and Junction-Open Slots
 
-Cycle 0 of the frame is a hold cycle: the junctions open, a clamp (clamp_gate, driven by clamp_drive) holds each sense pair at vcm, and valid falls in its middle. The plate-bias trim is held on a 0.3 pF capacitor through the hold cycle and the reset (hold high), and settles freely in the power-on reset, where the sequencer asserts rst alone. The chopper turns at the spin edge. Junction-open slots of about 30 ns after every spin edge, from an RC delay between two inverters (about 31 ns at tt, 47 ns at ss_3v0_m40c and 19 ns at ff_3v6_85c, a run of the cell alone), with the chopper edge 10 ns into the slot, were built and taken out again after three attempts, as the fifth row gives (slots in signoff/pending). vcm is buffered by a pair of source followers, and each plate of C_INT reaches vcm in reset through 45 kohm. The rows below are the failures met while the frame was rebuilt, in the order they were met (signoff sim runs in copies of the work tree, and copies of their decks run by ngspice).
+Cycle 0 of the frame is a hold cycle: the junctions open, a clamp (clamp_gate, driven by clamp_drive) holds each sense pair at vcm, and valid falls in its middle. The plate-bias trim is held on a 0.3 pF capacitor through the hold cycle and the reset (hold high), and settles freely in the power-on reset, where the sequencer asserts rst alone. The chopper turns at the spin edge. Junction-open slots of about 30 ns after every spin edge, from an RC delay between two inverters (about 31 ns at tt, 47 ns at ss_3v0_m40c and 19 ns at ff_3v6_85c, a run of the cell alone), with the chopper edge 10 ns into the slot, were built and taken out again after three attempts, as the fifth row gives (slots in signoff/pending). vcm is buffered by a pair of source followers, and each plate of C_INT reaches vcm in reset through a 2 um switch and 30 kohm. The rows below are the failures met while the frame was rebuilt, in the order they were met (signoff sim runs in copies of the work tree, and copies of their decks run by ngspice).
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -87,3 +87,4 @@ Cycle 0 of the frame is a hold cycle: the junctions open, a clamp (clamp_gate, d
 | After a frame at +500 mT the zero-field frame read +1039.6 uT against +91.2 uT in the offset deck (overrange at tt, signoff sim), and vcm stood 30.8 mV away from its value at reset entry when the reset released. | vcm was a 1.46 Mohm divider with 1.2 pF. In reset the output plates of C_INT (10.6 pF) sit on vcm, so above about 37 kHz vcm followed the input common mode at 0.9 of its swing, and the amplifier's CMFB, which refers to vcm, lost most of its loop gain. After the clipped frame vcm swung between 0.88 and 2.87 V in the reset and had not settled at release (a copy of the deck's first two frames). | vcm is buffered by an NMOS and a PMOS source follower whose gates sit on a diode pair inside the divider, so each follower sees its diode's bias and body, and the pair is class AB for the step that C_INT draws. It takes 2.1 uA at tt against the divider's 2.3 uA before. The zero-field frame after overrange then read 0.785 mV against 0.722 mV on its own, and vcm swung between 0.57 and 2.05 V inside the reset and stood within 18 mV at release (the same copy). |
 | With vcm buffered, pm_cm_amp_reset fell from 38.8 to 9.4 degrees at tt (loop bench, signoff sim). | The weak vcm had put C_INT in series with its 1.2 pF, which hid the full C_INT from the amplifier's common-mode loop in reset. On a stiff vcm both plates load the outputs to AC ground. | A 45 kohm rhigh resistor between each plate's vcm switch and vcm, a zero near 0.7 MHz that settles the plate in about 0.25 us. In copies of the loop deck at tt 10, 30 and 60 kohm gave 33.4, 61.8 and 77.7 degrees. With 45 kohm the row reads 74.1, 74.9 and 73.8 degrees at tt, ss_3v0_m40c and ff_3v6_85c (signoff sim). |
 | With the buffer, the loop deck's operating point failed ("Transient op failed, timestep too small") at ss_3v0_m40c, and the amp_ac deck read cm_err -67.8 mV at tt (signoff sim). A transient of the amp_ac deck showed vcm swinging between 1.20 and 2.11 V and the output common mode between 1.23 and 2.16 V, and the deck's operating point landed at a different point of that swing in each analysis. | In amp_ac, C_INT returns to vcm through the plate conductance, so the followers drove C_INT as a capacitive load. With gates fed from about 30 kohm the followers turn inductive at such a load, and the node rang with the CMFB, which refers to it. | 0.6 pF on each follower gate and 4.8 pF on vcm (two 40u x 40u cmim to the rails, against 1.2 pF before). In copies of the decks 0.6 pF on the gates alone left +-2 mV of ringing in amp_ac and the ss loop operating point still failed, and 4.8 pF alone ran the loop deck at ss. With both, the amp_ac transient stays flat, cm_out reads -3.2, +7.9 and -8.0 mV at tt, ss_3v0_m40c and ff_3v6_85c, and the loop deck runs at every corner (signoff sim). |
+| At ss_3v0_m40c the zero-field frame after overrange read +657.4 uT (overrange, signoff sim of 22d1617), while ff_3v6_85c read +74.4 uT. | The plate of C_INT that left the rail settled to vcm through the 0.5u/0.45u vcm switch and 45 kohm, about 0.5 us at ss and -40 C, so at the release of the 3 us reset it stood 7.9 mV above vcm and the next frame started from that charge (a copy of the deck's first two frames). | 2 um vcm switches and 30 kohm. In copies of the same deck the frame after overrange read 0.467 mV against 4.77 mV, and 2.94 mV with 2 um switches and 45 kohm. pm_cm_amp_reset reads 81.5, 78.8 and 79.4 degrees at tt, ss_3v0_m40c and ff_3v6_85c (copies of the loop deck). |
