@@ -502,3 +502,56 @@ within 3 % of 1/370 (+2.14 % at tt, signoff sim of 22d1617), every xschem
 cell is a wired schematic in signal-flow order, and the frame decks keep a
 sentence on what each setting does, with the runs behind it in
 doc/design_notes.md.
+
+8. Crossings of the Specification's Ranges
+==========================================
+
+Each block's shortest bench was run once outside CI at the crossings that
+the specification's ranges allow: ss at 85 C and 3.0 V, ff at -40 C and
+3.0 V, passives opposite to the transistors at both CI extremes, and the
+plate resistance at 0.7 and 1.3 times nominal. The benches were amp_ac,
+loop, mirror and startup, on the schematic without mismatch
+(records/hall_afe_crossings.toml). doc/records/crossings.txt keeps every
+printed line, the commit of each run and the table of rows. The frame
+benches (slope, offset, ripple, testmode, overrange, power) and noise were
+not run at the crossings.
+
+The table below gives what missed, how the earlier runs of the same
+crossings on the frame with slots compared, and where each case stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 30 24
+
+   * - Case
+     - Figure
+     - Cause or change
+     - Where it stands
+   * - cm_out at ss_3v0_85c
+     - +30.8 mV against +-10 mV (+14.8 mV on the frame with slots)
+     - vcm now sits 40 mV under vdd/2 there (the follower pair's diodes),
+       and the CMFB's error pair has less room at ss and 85 C. Not mended.
+     - crossing_cm_out in signoff/pending
+   * - pm_hold at all six crossings
+     - 14.5 to 33.6 degrees against 55
+     - The hold loop's second-stage pole, as at the CI corners (section 7).
+     - pm_hold in signoff/pending, with the crossings' figures
+   * - plateau at 0.7 times the plate resistance
+     - 1.48 against the design target of 1.5
+     - A lower R_D raises G_D, so omega_u C_INT / G_D falls. The slope row
+       at that plate resistance was not run.
+     - crossing_plateau in signoff/pending
+   * - startup at ff_3v0_m40c and at 1.3 times the plate resistance
+     - 11.2 us each, within 50 us
+     - Both stopped with "timestep too small" on the frame with slots,
+       and ran to their end once the slots were taken out.
+     - met
+   * - pm_cm_amp_reset at four crossings
+     - 74.3 to 82.4 degrees at every crossing (31.9 to 38.8 at four of
+       them before)
+     - The 30 kohm resistors from the C_INT plates to vcm in reset.
+     - met
+
+Every other row that these benches print is met at every crossing: gain
+147.0 to 151.8 dB, pm_diff 105.4 to 131.3 degrees, pm_cm_amp 56.5 to 60.0
+and pm_cm_bias 89.5 to 91.7 degrees, and mirror_ratio 1.46 to 2.62 %.

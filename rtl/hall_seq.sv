@@ -118,9 +118,9 @@ module hall_seq (
         endcase
 
     // Spin phase, chopper and valid on the falling edge
-    // The chopper turns at a spin edge, so that it falls inside the slot where
-    // the junctions are open. valid falls in the middle of the hold cycle,
-    // where the result is read from a flat output.
+    // The chopper turns at a spin edge, half a cycle after rst and hold have
+    // moved, and valid falls in the middle of the hold cycle, where the
+    // result is read from a flat output.
     logic [3:0] phase;
 
     always_ff @(negedge clk or negedge reset_released)

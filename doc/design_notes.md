@@ -88,3 +88,4 @@ Cycle 0 of the frame is a hold cycle: the junctions open, a clamp (clamp_gate, d
 | With vcm buffered, pm_cm_amp_reset fell from 38.8 to 9.4 degrees at tt (loop bench, signoff sim). | The weak vcm had put C_INT in series with its 1.2 pF, which hid the full C_INT from the amplifier's common-mode loop in reset. On a stiff vcm both plates load the outputs to AC ground. | A 45 kohm rhigh resistor between each plate's vcm switch and vcm, a zero near 0.7 MHz that settles the plate in about 0.25 us. In copies of the loop deck at tt 10, 30 and 60 kohm gave 33.4, 61.8 and 77.7 degrees. With 45 kohm the row reads 74.1, 74.9 and 73.8 degrees at tt, ss_3v0_m40c and ff_3v6_85c (signoff sim). |
 | With the buffer, the loop deck's operating point failed ("Transient op failed, timestep too small") at ss_3v0_m40c, and the amp_ac deck read cm_err -67.8 mV at tt (signoff sim). A transient of the amp_ac deck showed vcm swinging between 1.20 and 2.11 V and the output common mode between 1.23 and 2.16 V, and the deck's operating point landed at a different point of that swing in each analysis. | In amp_ac, C_INT returns to vcm through the plate conductance, so the followers drove C_INT as a capacitive load. With gates fed from about 30 kohm the followers turn inductive at such a load, and the node rang with the CMFB, which refers to it. | 0.6 pF on each follower gate and 4.8 pF on vcm (two 40u x 40u cmim to the rails, against 1.2 pF before). In copies of the decks 0.6 pF on the gates alone left +-2 mV of ringing in amp_ac and the ss loop operating point still failed, and 4.8 pF alone ran the loop deck at ss. With both, the amp_ac transient stays flat, cm_out reads -3.2, +7.9 and -8.0 mV at tt, ss_3v0_m40c and ff_3v6_85c, and the loop deck runs at every corner (signoff sim). |
 | At ss_3v0_m40c the zero-field frame after overrange read +657.4 uT (overrange, signoff sim of 22d1617), while ff_3v6_85c read +74.4 uT. | The plate of C_INT that left the rail settled to vcm through the 0.5u/0.45u vcm switch and 45 kohm, about 0.5 us at ss and -40 C, so at the release of the 3 us reset it stood 7.9 mV above vcm and the next frame started from that charge (a copy of the deck's first two frames). | 2 um vcm switches and 30 kohm. In copies of the same deck the frame after overrange read 0.467 mV against 4.77 mV, and 2.94 mV with 2 um switches and 45 kohm. pm_cm_amp_reset reads 81.5, 78.8 and 79.4 degrees at tt, ss_3v0_m40c and ff_3v6_85c (copies of the loop deck). |
+| In the mismatch run at tt every sample missed read_ramp, at -0.364 to +0.292 uT/ns against 0.01, while the nominal run read +0.0012 uT/ns (signoff sim of the offset bench on 22d1617). | With 100 ns steps in the hold cycle, the trapezoidal rule alternated by about 35 uV of differential output between consecutive time points in sample 10, and the read and the point 20 ns before it were interpolated across one such step. The circuit's output was flat: with the steps held to 10 ns over the 300 ns before the read, sample 10 settled at 0.8039 mV and read -0.0001 uT/ns (copies of its deck, first frame). A first try with fine steps over the last 100 ns only left the hold loop's own ringing, started by the change of step, at the read. | frame.inc has a source whose corners keep the step at 10 ns or less over the 300 ns before each of the first five reads. |
