@@ -461,7 +461,11 @@ behavioural model, which is not built yet.
        clamp holds each sense pair at vcm, and valid falls in its middle.
      - offset (read_ramp at every corner, read_ramp_mismatch over the ten
        samples at tt and ss)
-     - READ_RAMP_RESULT
+     - -0.0000006 and +0.0000013 uT/ns for the nominal runs at tt and ss,
+       and at most 0.0012 uT/ns in magnitude over the ten samples at each
+       (signoff sim of the offset bench on 872f73c), against 0.01 uT/ns;
+       the first mismatch run read up to 0.36 uT/ns until the benches kept
+       10 ns steps before the read (doc/design_notes.md, section 5)
    * - Two loops own the input common mode in reset.
      - serious
      - The trim is held on 0.3 pF, with a half-size dummy switch, through
@@ -472,7 +476,9 @@ behavioural model, which is not built yet.
        across a reset.
      - offset (trim_step, the control voltage at reset release against
        the end of the window before, within 5 mV)
-     - TRIM_RESULT
+     - -2.79 mV at tt (signoff sim of the offset bench on 22d1617); the
+       mismatch samples at tt spread from -31.0 to +39.5 mV, which no row
+       holds
    * - No bench shows recovery from overrange.
      - serious
      - The overrange bench runs +500 mT, 0 and +10 mT frames. Its first
@@ -483,7 +489,9 @@ behavioural model, which is not built yet.
      - overrange (overrange_clip, the output's rise over the last 8 us of
        the window against the first 8 us, below 0.1; overrange_offset
        within 200 uT) at every corner
-     - OVERRANGE_RESULT
+     - clip_ratio 0.0079 and 0.00037 and the next frame +95.3 and +60.7 uT
+       at tt and ss_3v0_m40c (signoff sim of 29d6cd3), 0.021 and +74.4 uT
+       at ff_3v6_85c (signoff sim of 22d1617)
    * - The effective capacitance mixed two plateaus.
      - serious
      - Not done (model).
@@ -498,7 +506,8 @@ unchopped residual reads 1.25 and 1.41 nV, within its 30 nV row (about
 3.8 and 4.2 nV for 3 mV if it scales linearly, which was not run).
 
 Minor findings: the mirror bench now has the row mirror_ratio, its ratio
-within 3 % of 1/370 (+2.14 % at tt, signoff sim of 22d1617), every xschem
+within 3 % of 1/370 (+2.14 % at tt, signoff sim of the mirror bench on the
+work tree before 22d1617, which holds the same test_mirror), every xschem
 cell is a wired schematic in signal-flow order, and the frame decks keep a
 sentence on what each setting does, with the runs behind it in
 doc/design_notes.md.

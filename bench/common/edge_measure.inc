@@ -12,13 +12,10 @@
 set num_threads=1
 run
 let window = 1.02u
+let t_forward = 40u
+let t_reverse = 42u
 foreach edge forward reverse
-  if $edge eq forward
-    let t_edge = 40u
-  else
-    let t_edge = 42u
-  end
-  let t_from = t_edge - 20n
+  let t_from = t_{$edge} - 20n
   let t_to = t_from + window
   let t_base = t_from - 1u
   meas tran qp integ i(vmp) from=$&t_from to=$&t_to

@@ -8,7 +8,9 @@ junctions of the sense terminals reach a chopper-stabilised integrator, which
 collects only the Hall currents on C_INT for 64 us. Spinning removes the
 plates' own offset, chopping removes the amplifier offset that the plate
 conductance turns into current, and a reset with offset storage keeps the
-rest out of the result. The amplifier's whole first stage, a folded cascode
+rest out of the result. Each frame opens with a hold cycle, in which the
+junctions open, clamps hold the sense pairs at vcm and the result is read
+from a flat output. The amplifier's whole first stage, a folded cascode
 with regulated cascodes, sits between the input chopper and an output
 chopper ahead of the source followers, so only the second stage's offset
 divided by the first stage's gain of about 110 dB is left unchopped. The target is 8 mV/mT over a full scale of +-10 mT
@@ -23,8 +25,9 @@ equal to 5 mT so that the whole path can be checked without a magnet.
                                          A plate ──┐  links, 18 uA each
  iref ─ bias mirrors          spin_matrix│           junctions ─ INP ─ chopper ─ 1st stage ─ chopper ─ SF ─ 2nd stage ─ outp
                                          B plate ──┘             INN ─ chopper ─ 1st stage ─ chopper ─ SF ─ 2nd stage ─ outn
- vss ── NMOS cascode 0.9 x 36 uA + common-mode trim       integ_cap: C_INT, reset with offset storage
-                 test_mirror ±2.7 nA ─ test switches ─ B terminal of the pairs on INP, INN    cmfb ── vcm_gen
+ vss ── NMOS cascode 0.9 x 36 uA + common-mode trim (held in hold and reset)   integ_cap: C_INT, reset with offset storage
+                 test_mirror ±2.7 nA ─ test switches ─ B terminal of the pairs on INP, INN    cmfb ── vcm_gen (buffered)
+                 clamp_gate ─ each pair to vcm in the hold cycle, driven by clamp_drive
  hall_seq (1.2 V) ── bias_latch / junc_latch / skew_shift ── pair_drive ── switch gates,  level_shift ── chopper, test
 ```
 
@@ -34,11 +37,11 @@ in spice/. The table below lists them.
 | Cell | Kind | Content |
 |---|---|---|
 | hall_afe | SPICE | top level, ports as in the architecture |
-| spin_matrix | SPICE | bias, link and junction switches of the twin plates, and the test switches on the B terminals |
-| spin_ctrl | SPICE | bias and junction latches (1.2 V phases to vdd), reset shifter, gate drivers and level shifters |
+| spin_matrix | SPICE | bias, link and junction switches of the twin plates, the test switches on the B terminals, and a clamp from each pair to vcm |
+| spin_ctrl | SPICE | bias and junction latches (1.2 V phases to vdd), hold decode, clamp drivers, reset and trim shifters, gate drivers and level shifters |
 | amp | SPICE | input chopper, ota, output chopper at the first stage's outputs ahead of the followers, cmfb and integ_cap |
-| plate_bias, tgate, ota, chopper, cmfb, integ_cap, test_mirror, level_shift, skew_shift, bias_latch, junc_latch, pair_drive, vcm_gen | xschem | leaf cells |
-| hall_plate | Verilog-A | plate model with four sides and two diagonals, compiled by OpenVAF (the eight-resistor form is not built yet) |
+| plate_bias, tgate, ota, chopper, cmfb, integ_cap, test_mirror, level_shift, skew_shift, bias_latch, junc_latch, pair_drive, vcm_gen, clamp_gate, clamp_drive | xschem | leaf cells, each a wired schematic |
+| hall_plate | Verilog-A | eight-resistor plate model (four sides R_S, four arms R_D to a center node, the offset resistor in one side) with its N-well junction capacitance, compiled by OpenVAF |
 | hall_seq | SystemVerilog | 68-cycle phase sequencer, run in the benches through d_cosim and Icarus |
 
 ## 2. Results
@@ -112,6 +115,7 @@ Two commands set up and run everything on a fresh machine of the chip kind
 | `make sim` | builds the netlists, the plate model and the sequencer, and runs one conversion at tt_3v3_27c (the slope bench), printing the result |
 | `make test` | builds everything, runs the project's own tests, then `signoff run signoff/hall_afe.toml` whole, and prints signoff/pending |
 | `make records` | runs the records kept outside CI (offset_clean at every corner, from records/hall_afe_records.toml) and writes them into doc/records/ |
+| `make edge` | prints the charge of one forward and one reverse spin edge at INP and INN at tt, with the clamps and with the switch control of the landing before them, into doc/records/edge_charge.txt |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -127,8 +131,9 @@ end on transistors with both plates, the co-simulated sequencer and its
 stdcell drivers. Their supplies ramp up from zero, vdd_core in 2 us and vdd
 in 10 us, rst_n is released at 30 us and the first frame starts at 32.5 us,
 because the operating point of the whole circuit at full supply does not
-converge. Results are read at the fall of `valid`, at the end of the window,
-where `rst` rises. The sequencer's clock has 1 ns edges into 1 pF, so that
+converge. Results are read at the fall of `valid`, in the middle of the hold
+cycle, where the output is flat; a source in frame.inc keeps the time step at
+10 ns or less over the 300 ns before each read. The sequencer's clock has 1 ns edges into 1 pF, so that
 every clock edge reaches it on time. The frame benches set a pivot threshold of 1e-18, without
 which a frame at ss_3v0_m40c costs three times as much, and 1 pS from every
 node to ground (`rshunt`). They integrate the supply ramp with gear and
@@ -179,16 +184,19 @@ chopper in the frame's order for three windows: at 0 mT, at 0 mT with the
 junctions open for 30 ns around each chopper edge, and at +10 mT for the
 slope.
 
-The project's own tests (`tclsh tests/run_tests.tcl`) cover the two post
-scripts in tools/, which fit the ripple shift and pick the worst offset, with
-known answers, both orders and missing or garbled logs, and check the plate
-model against the hand calculation (S_I, port conductance and the full-scale
-offset resistor of 17.56 ohm).
+The project's own tests (`tclsh tests/run_tests.tcl`) cover the post script
+in tools/, which fits the ripple shift, with known answers, both orders and
+missing or garbled logs, and check the plate model against the hand
+calculation (S_I, port conductance, the full-scale offset resistor of
+11.48 ohm, and the offset of each spin phase against the cross-plate paper's
+expression).
 
 ## 5. Records
 
 doc/design_review.rst keeps the findings of the plan reviews with the test or
-run that covers each, and the runs that the review asked for.
+run that covers each, the runs that the review asked for, and the runs at
+the crossings of the specification's ranges (section 8, with every printed
+line in doc/records/crossings.txt).
 doc/design_notes.md keeps each design failure met so far with its cause and
 fix, and doc/records/ the output of `make records`, failures too. What is not
 met or not built yet stands in signoff/pending.
