@@ -49,56 +49,56 @@ in spice/. The table below lists them.
 Each row of signoff/hall_afe.limits.toml, and each row of the project's own
 in signoff/hall_afe.toml, is listed below with its limit, its figure at each
 corner and whether it is met. The figures come from one run, "CI", which is
-`.ci/run` on a clean clone of commit 312b7b2 on 2026-12-24, unless the Run
-column names another. That run ended SIGNOFF OPEN, and the run of 76feed1
-(with an empty HOME) gave the same figures in every row. The CI runs of
-3bd45f6 and 91d74cf gave the same figures in every row but amp_window,
-amp_window_slot and amp_residual, whose bench took its fixture from
-bench/common/phase1.inc in 76feed1. All figures are from the
-schematic. Nothing is drawn yet, so the gain and phase-margin rows, which
-the specification binds on extracted transistors, are met on the schematic
-only.
+`.ci/run` on a clean clone of commit 6e83d32 on 2026-12-24 with an empty
+HOME, unless the Run column names another. That run ended SIGNOFF OPEN. All
+figures are from the schematic. Nothing is drawn yet, so the gain and
+phase-margin rows, which the specification binds on extracted transistors,
+are met on the schematic only.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_85c | Status | Run |
 |---|---|---|---|---|---|---|
 | gain | >= 90 dB | 149.6 | 150.0 | 149.0 | met on the schematic | CI |
 | gain_swing (project) | >= 100 dB, outputs 0.6 V from vcm | 149.6 | 150.0 | 149.0 | met | CI |
-| cm_out (project) | +-10 mV from vcm | -3.3 | +4.2 | -8.0 | met | CI |
-| pm_diff | >= 55 deg | 115.4 | 113.4 | 117.9 | met on the schematic | CI |
-| pm_cm_amp | >= 45 deg | 60.0 | 68.2 | 51.4 | met on the schematic | CI |
-| pm_cm_bias | >= 45 deg | 92.8 | 92.4 | 93.1 | met on the schematic | CI |
-| pm_hold (project) | >= 55 deg | 25.9 | 15.4 | 22.8 | pending | CI |
-| pm_cm_amp_reset (project) | >= 45 deg | 37.6 | 67.1 | 35.2 | pending | CI |
-| pm_cm_bias_reset (project) | >= 45 deg | 0 (no loop) | 0 | 0 | pending | CI |
-| startup | <= 50 us | 15.2 | 20.2 | 11.2 | met | CI |
-| slope_typical | 7.6 to 8.4 mV/mT, tt | 7.97 | | | met | CI |
-| slope | 6.5 to 10.5 mV/mT | 7.97 | 7.56 | 8.52 | met | CI |
-| offset | +-200 uT | -16.6 | -25.1 | -25.8 | met | CI |
-| offset_mismatch | +-200 uT, 10 samples | -554.7 to +629.7; 3 of 10 within | -1250.7 to +591.2; 3 of 10 within | | pending | CI |
-| amp_residual (project) | +-0.03 uV, 10 samples | -0.0060 to +0.0113 | -0.0086 to +0.0165 | | met | CI |
-| amp_chopped (project, stretch) | reported, uV, 10 samples; plan 1 mV sigma | -971 to +2971, sd 1183 | -903 to +2933, sd 1175 | | reported; above the plan (chopped_offset in signoff/pending) | CI |
-| amp_window, amp_window_slot (project, stretch) | reported, uT | +0.005, -0.137 | +0.007, -0.129 | -0.342, -0.440 | reported | CI |
-| ripple | <= 100 uT | 38.2 | 23.4 | 60.2 | met | CI |
-| test_mode | +-10 % | +1.87 | +1.54 | +2.38 | met | CI |
-| power | <= 300 uW, tt | 288.6 | | | met | CI |
-| noise (stretch) | reported, uT rms | 1279 | 1064 | 1457 | estimate from .noise | CI |
-| offset_clean (project, stretch) | +-160 uT | -19.1 | -27.6 | -26.7 | met, outside CI | `make records` of 3bd45f6 (doc/records/offset_clean.txt) |
+| cm_out (project) | +-10 mV from vcm | -3.2 | +7.9 | -8.0 | met | CI |
+| pm_diff | >= 55 deg | 115.4 | 113.4 | 117.8 | met on the schematic | CI |
+| pm_cm_amp | >= 45 deg | 58.6 | 66.9 | 49.8 | met on the schematic | CI |
+| pm_cm_bias | >= 45 deg | 90.6 | 90.1 | 91.0 | met on the schematic | CI |
+| pm_hold (project) | >= 55 deg | 25.9 | 15.5 | 22.8 | pending | CI |
+| pm_cm_amp_reset (project) | >= 45 deg | 81.5 | 78.8 | 79.4 | met | CI |
+| startup | <= 50 us | 11.2 | 16.2 | 11.2 | met | CI |
+| slope_typical | 7.6 to 8.4 mV/mT, tt | 8.12 | | | met | CI |
+| slope | 6.5 to 10.5 mV/mT | 8.12 | 7.71 | 8.67 | met | CI |
+| offset | +-200 uT | +94.7 | +39.8 | +73.9 | met | CI |
+| offset_mismatch | +-200 uT, 10 samples | -240.6 to +1099.3; 4 of 10 within | -421.3 to +1063.5; 5 of 10 within | | pending | CI |
+| read_ramp (project) | +-0.01 uT/ns, in the hold cycle | -0.0000006 | +0.0000013 | -0.0000012 | met | CI |
+| read_ramp_mismatch (project) | +-0.01 uT/ns, 10 samples | -0.00013 to +0.00060 | -0.0010 to +0.0012 | | met | CI |
+| trim_step (project) | +-5 mV across one reset | -2.8 | +6.0 | -6.5 | pending | CI |
+| vcm_settle (project) | +-1 mV at reset release | +0.019 | +0.009 | +0.041 | met | CI |
+| overrange_clip (project) | <= 0.1, rise at the end of a +500 mT window over its start | 0.0079 | 0.00037 | 0.021 | met (clipped) | CI |
+| overrange_offset (project) | +-200 uT, the frame after +500 mT | +95.4 | +60.4 | +74.2 | met | CI |
+| mirror_ratio (project) | +-3 % against 1/370 | +2.14 | +1.46 | +2.62 | met | CI |
+| amp_residual (project) | +-0.03 uV, 10 samples | -0.0120 to +0.0154 | -0.0145 to +0.0198 | | met | CI |
+| amp_chopped (project, stretch) | reported, uV, 10 samples; plan 1 mV sigma | -1851 to +1435, sd 1391 | -1739 to +1323, sd 1324 | | reported; above the plan (chopped_offset in signoff/pending) | CI |
+| amp_window, amp_window_slot (project, stretch) | reported, uT | +0.008, -0.137 | +0.005, -0.052 | -0.332, -0.448 | reported | CI |
+| ripple | <= 100 uT | 66.1 | 54.3 | 89.6 | met | CI |
+| test_mode | +-10 % | -0.08 | -0.57 | +0.47 | met | CI |
+| power | <= 300 uW, tt | 290.3 | | | met | CI |
+| noise (stretch) | reported, uT rms | 1281 | 1067 | 1458 | estimate from .noise | CI |
+| offset_clean (project, stretch) | +-160 uT | -19.1 | -27.6 | -26.7 | met, outside CI, on the frame before the hold cycle | `make records` of 3bd45f6 (doc/records/offset_clean.txt) |
 | model_agree, nonlinearity | +-3 %, <= 0.2 %FS | - | - | - | pending, not built | - |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | 0, 0, >= 0 ns, >= 0 ns, 0 | - | | | pending, not built | - |
 
-Each offset figure is the larger of the two spin directions, with its sign:
-forward and reverse read -8.8 and -16.6 uT at tt, -25.1 and +2.1 uT at ss
-and +2.4 and -25.8 uT at ff. signoff/pending gives each mismatch sample.
-With the whole first stage chopped every mismatch sample now converts (the
-first build saturated in most of them), and the amplifier's own unchopped
-residual stays within 16.5 nV, about 9 uT. What limits offset_mismatch
-arises only in the clocked frame, with the plates on INP and INN at every
-chopper and spin edge, and is listed in signoff/pending. The loop bench also
-gives the loop plateau, 2.03 at tt, 2.40 at ss and 1.79 at ff against at
-least 1.5, and pm_reset_deg, 81.2, 86.6 and 77.0 degrees. amp_offset holds
-the amplifier with the plates in spin phase 1, so with mismatch its windows
-also carry the unspun offset of the plates' switches; the difference of the
-two windows is the chopper edges' share.
+The offsets are read in the middle of the hold cycle, where the output is
+flat, with the plates spinning forward in chopper state A; signoff/pending
+gives each mismatch sample. The loop bench also gives the loop plateau,
+2.03 at tt, 2.39 at ss and 1.79 at ff against at least 1.5, and
+pm_reset_deg, 84.9, 89.3 and 81.3 degrees. The crossings of the
+specification's ranges were run outside CI (doc/design_review.rst, section
+8). The amplifier's chopped offset is a new draw of the mismatch samples,
+since the buffered vcm and the reset switches added devices to the
+netlists. amp_offset holds the amplifier with the plates in spin phase 1, so
+with mismatch its windows also carry the unspun offset of the plates'
+switches; the difference of the two windows is the chopper edges' share.
 
 ## 3. Use
 
@@ -146,34 +146,33 @@ ran with 50 and with 100 ns steps. The noise figure is an
 estimate from .noise with the switches held in spin phase 1 and chopper
 state A, because ngspice has no periodic noise analysis.
 
-The table below gives the wall time of each bench at tt_3v3_27c in the CI
-run of 3bd45f6, where up to eight runs shared the machine's eight cores, so
-each figure is an upper bound of its CPU time. A mismatch sample of amp_offset
-takes 22 to 36 s at tt and 36 to 54 s at ss, one of offset 366 to 416 s.
+The table below gives the user CPU time of each bench at tt_3v3_27c from
+single `signoff sim` runs on the work tree before 22d1617 (the frame with the
+hold cycle and clamps, before the vcm buffer), with up to eight other runs
+on the machine's eight cores, so each figure is an upper bound.
 
-| Bench | Frames | Wall time at tt |
+| Bench | Frames | CPU at tt |
 |---|---|---|
-| amp_ac | none (AC, five operating points) | 26 s |
-| loop | none (AC) | 41 s |
-| noise | none (.noise) | 7 s |
-| amp_offset | none (amplifier alone, three windows) | 24 s |
-| startup | 80 us from the supply ramp | 114 s |
-| power | start-up and 1 | 144 s |
-| slope | start-up and 2 | 257 s |
-| offset | start-up and 3 | 390 s |
-| testmode | start-up and 4 | 549 s |
-| ripple | start-up and 5 | 649 s |
+| mirror | none (DC) | 1 s |
+| noise | none (.noise) | 8 s |
+| loop | none (AC) | 48 s |
+| amp_ac | none (AC, five operating points) | 107 s |
+| startup | 80 us from the supply ramp | 217 s |
+| slope | start-up and 2 | 414 s |
+| offset | start-up and 2 | 444 s |
+| overrange | start-up and 3 | 609 s |
+| testmode | start-up and 4 | 803 s |
+| ripple | start-up and 5 | 978 s |
 
-The slope deck alone took 230 s of CPU at tt (signoff sim of 6a02eca), so a
-frame costs about 108 s against the plan's 90 s (frame_cpu in
-signoff/pending). The whole CI run took 32.2 minutes on a clean clone of
-3bd45f6, 34.3 minutes on one of 91d74cf, 25.6 minutes on one of 76feed1
-(1933, 2057 and 1535 s for `make test`, with an empty HOME and CI=true) and
-27.3 minutes on one of 312b7b2 with the clone (1637 s for `make test`); the
-cause of the spread was not traced. The 20
-mismatch runs of the offset bench, 3 frames each, and the ripple and
-testmode benches cost most of it. offset_clean runs outside CI, by `make
-records`.
+A frame costs about 190 s of CPU at tt against the plan's 90 s (frame_cpu in
+signoff/pending): most of the time points fall in the 10 ns after each spin
+edge, and the clamps with their drivers add about 17 %. The whole CI run of
+6e83d32 took 60.6 minutes for `make test` (3633 s, clean clone, empty HOME,
+CI=true), above the project's 45-minute target; the earlier landings took
+25.6 to 34.3 minutes. The 20 mismatch runs of the offset bench came first
+and the ripple, testmode and overrange benches, about 20 minutes each at ss,
+only after them. offset_clean and the edge charge run outside CI, by `make
+records` and `make edge`.
 
 amp_offset runs the amplifier alone, loaded by the plates held in spin
 phase 1 (dR = 0, zero field) and by C_INT, with the supplies ramped in a
