@@ -64,56 +64,15 @@ rrstn  rstn_src rst_n 100
 
 * time points before each read
 * The corners of this source keep the step at 10 ns or less over the 300 ns
-* before valid falls in frames 1 to 5. With 100 ns steps the trapezoidal rule
-* alternated by up to 35 uV between time points in the hold cycle of a
-* mismatch sample, which the read and its ramp then picked up.
+* before valid falls, once a frame from the first read on. With 100 ns steps
+* the trapezoidal rule alternated by up to 35 uV between time points in the
+* hold cycle of a mismatch sample, which the read and its ramp then picked up.
 vbrk   brk 0 pwl(
-+      0 0 {t0 + 1 * frame + 200n} 0 {t0 + 1 * frame + 250n} 1m
-+      {t0 + 1 * frame + 300n} 0 {t0 + 1 * frame + 310n} 1m {t0 + 1 * frame + 320n} 0
-+      {t0 + 1 * frame + 330n} 1m {t0 + 1 * frame + 340n} 0 {t0 + 1 * frame + 350n} 1m
-+      {t0 + 1 * frame + 360n} 0 {t0 + 1 * frame + 370n} 1m {t0 + 1 * frame + 380n} 0
-+      {t0 + 1 * frame + 390n} 1m {t0 + 1 * frame + 400n} 0 {t0 + 1 * frame + 410n} 1m
-+      {t0 + 1 * frame + 420n} 0 {t0 + 1 * frame + 430n} 1m {t0 + 1 * frame + 440n} 0
-+      {t0 + 1 * frame + 450n} 1m {t0 + 1 * frame + 460n} 0 {t0 + 1 * frame + 470n} 1m
-+      {t0 + 1 * frame + 480n} 0 {t0 + 1 * frame + 485n} 1m {t0 + 1 * frame + 490n} 0
-+      {t0 + 1 * frame + 495n} 1m {t0 + 1 * frame + 500n} 0 {t0 + 1 * frame + 505n} 1m
-+      {t0 + 1 * frame + 510n} 0 {t0 + 2 * frame + 200n} 0 {t0 + 2 * frame + 250n} 1m
-+      {t0 + 2 * frame + 300n} 0 {t0 + 2 * frame + 310n} 1m {t0 + 2 * frame + 320n} 0
-+      {t0 + 2 * frame + 330n} 1m {t0 + 2 * frame + 340n} 0 {t0 + 2 * frame + 350n} 1m
-+      {t0 + 2 * frame + 360n} 0 {t0 + 2 * frame + 370n} 1m {t0 + 2 * frame + 380n} 0
-+      {t0 + 2 * frame + 390n} 1m {t0 + 2 * frame + 400n} 0 {t0 + 2 * frame + 410n} 1m
-+      {t0 + 2 * frame + 420n} 0 {t0 + 2 * frame + 430n} 1m {t0 + 2 * frame + 440n} 0
-+      {t0 + 2 * frame + 450n} 1m {t0 + 2 * frame + 460n} 0 {t0 + 2 * frame + 470n} 1m
-+      {t0 + 2 * frame + 480n} 0 {t0 + 2 * frame + 485n} 1m {t0 + 2 * frame + 490n} 0
-+      {t0 + 2 * frame + 495n} 1m {t0 + 2 * frame + 500n} 0 {t0 + 2 * frame + 505n} 1m
-+      {t0 + 2 * frame + 510n} 0 {t0 + 3 * frame + 200n} 0 {t0 + 3 * frame + 250n} 1m
-+      {t0 + 3 * frame + 300n} 0 {t0 + 3 * frame + 310n} 1m {t0 + 3 * frame + 320n} 0
-+      {t0 + 3 * frame + 330n} 1m {t0 + 3 * frame + 340n} 0 {t0 + 3 * frame + 350n} 1m
-+      {t0 + 3 * frame + 360n} 0 {t0 + 3 * frame + 370n} 1m {t0 + 3 * frame + 380n} 0
-+      {t0 + 3 * frame + 390n} 1m {t0 + 3 * frame + 400n} 0 {t0 + 3 * frame + 410n} 1m
-+      {t0 + 3 * frame + 420n} 0 {t0 + 3 * frame + 430n} 1m {t0 + 3 * frame + 440n} 0
-+      {t0 + 3 * frame + 450n} 1m {t0 + 3 * frame + 460n} 0 {t0 + 3 * frame + 470n} 1m
-+      {t0 + 3 * frame + 480n} 0 {t0 + 3 * frame + 485n} 1m {t0 + 3 * frame + 490n} 0
-+      {t0 + 3 * frame + 495n} 1m {t0 + 3 * frame + 500n} 0 {t0 + 3 * frame + 505n} 1m
-+      {t0 + 3 * frame + 510n} 0 {t0 + 4 * frame + 200n} 0 {t0 + 4 * frame + 250n} 1m
-+      {t0 + 4 * frame + 300n} 0 {t0 + 4 * frame + 310n} 1m {t0 + 4 * frame + 320n} 0
-+      {t0 + 4 * frame + 330n} 1m {t0 + 4 * frame + 340n} 0 {t0 + 4 * frame + 350n} 1m
-+      {t0 + 4 * frame + 360n} 0 {t0 + 4 * frame + 370n} 1m {t0 + 4 * frame + 380n} 0
-+      {t0 + 4 * frame + 390n} 1m {t0 + 4 * frame + 400n} 0 {t0 + 4 * frame + 410n} 1m
-+      {t0 + 4 * frame + 420n} 0 {t0 + 4 * frame + 430n} 1m {t0 + 4 * frame + 440n} 0
-+      {t0 + 4 * frame + 450n} 1m {t0 + 4 * frame + 460n} 0 {t0 + 4 * frame + 470n} 1m
-+      {t0 + 4 * frame + 480n} 0 {t0 + 4 * frame + 485n} 1m {t0 + 4 * frame + 490n} 0
-+      {t0 + 4 * frame + 495n} 1m {t0 + 4 * frame + 500n} 0 {t0 + 4 * frame + 505n} 1m
-+      {t0 + 4 * frame + 510n} 0 {t0 + 5 * frame + 200n} 0 {t0 + 5 * frame + 250n} 1m
-+      {t0 + 5 * frame + 300n} 0 {t0 + 5 * frame + 310n} 1m {t0 + 5 * frame + 320n} 0
-+      {t0 + 5 * frame + 330n} 1m {t0 + 5 * frame + 340n} 0 {t0 + 5 * frame + 350n} 1m
-+      {t0 + 5 * frame + 360n} 0 {t0 + 5 * frame + 370n} 1m {t0 + 5 * frame + 380n} 0
-+      {t0 + 5 * frame + 390n} 1m {t0 + 5 * frame + 400n} 0 {t0 + 5 * frame + 410n} 1m
-+      {t0 + 5 * frame + 420n} 0 {t0 + 5 * frame + 430n} 1m {t0 + 5 * frame + 440n} 0
-+      {t0 + 5 * frame + 450n} 1m {t0 + 5 * frame + 460n} 0 {t0 + 5 * frame + 470n} 1m
-+      {t0 + 5 * frame + 480n} 0 {t0 + 5 * frame + 485n} 1m {t0 + 5 * frame + 490n} 0
-+      {t0 + 5 * frame + 495n} 1m {t0 + 5 * frame + 500n} 0 {t0 + 5 * frame + 505n} 1m
-+      {t0 + 5 * frame + 510n} 0)
++      0n 0 50n 1m 100n 0 110n 1m 120n 0 130n 1m 140n 0
++      150n 1m 160n 0 170n 1m 180n 0 190n 1m 200n 0 210n 1m
++      220n 0 230n 1m 240n 0 250n 1m 260n 0 270n 1m 280n 0
++      285n 1m 290n 0 295n 1m 300n 0 305n 1m 310n 0
++      {frame} 0) r=0 td={t0 + frame + 200n}
 rbrk   brk 0 1k
 
 * sequencer and its stdcell drivers

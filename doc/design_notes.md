@@ -11,6 +11,7 @@ Each failure met while designing the front end is kept here with its cause and i
 | Every frame bench stopped with "no such vector" after the whole run. | `meas ... find v(outp,outn)` is not accepted by ngspice's measure. | The benches form `vout = v(outp) - v(outn)` after `run` and measure that. |
 | The first noise estimate read 12 mT rms per conversion. | With the chopper held in one state, .noise integrates the amplifier's flicker noise from 10 Hz, which the chopper moves to 62.5 kHz and above in operation. | noise_ut_rms takes the input density at 62.5 kHz as white over 1/(2T). The plain integral stays printed beside it as noise_unchopped_ut_rms. |
 | The startup bench read 79 us, the end of its run. | Spin and chopper edges move the plate current and the common modes for a few ns at every edge, so a last-crossing measure always found one near the end. | The bench samples once a clock cycle, 0.2 us after the falling edge, and reports the first sample after the last one out of tolerance (20.2 us at tt). |
+| The first `make edge` gave no figure: "vector forward is not available" in both decks. | The measure's control block compared the loop variable with a bare word (`if $edge eq forward`), which ngspice reads as a vector name. | The edge times are vectors named after the edge (`t_forward`, `t_reverse`), picked by `t_{$edge}`, with no comparison. |
 
 ## 2. Operating Point and Simulation Time
 
