@@ -564,3 +564,22 @@ crossings on the frame with slots compared, and where each case stands.
 Every other row that these benches print is met at every crossing: gain
 147.0 to 151.8 dB, pm_diff 105.4 to 131.3 degrees, pm_cm_amp 56.5 to 60.0
 and pm_cm_bias 89.5 to 91.7 degrees, and mirror_ratio 1.46 to 2.62 %.
+
+9. Reading of the README
+========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 26 20 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - The README had no port table, so the output load, the iref current
+       and the test-mode sign were stated nowhere.
+     - minor
+     - Port table in section 1, test_mode defined in section 2.
+     - none, documents only
+     - stated

@@ -36,13 +36,29 @@ in spice/. The table below lists them.
 
 | Cell | Kind | Content |
 |---|---|---|
-| hall_afe | SPICE | top level, ports as in the architecture |
+| hall_afe | SPICE | top level, ports in the table below |
 | spin_matrix | SPICE | bias, link and junction switches of the twin plates, the test switches on the B terminals, and a clamp from each pair to vcm |
 | spin_ctrl | SPICE | bias and junction latches (1.2 V phases to vdd), hold decode, clamp drivers, reset and trim shifters, gate drivers and level shifters |
 | amp | SPICE | input chopper, ota, output chopper at the first stage's outputs ahead of the followers, cmfb and integ_cap |
 | plate_bias, tgate, ota, chopper, cmfb, integ_cap, test_mirror, level_shift, skew_shift, bias_latch, junc_latch, pair_drive, vcm_gen, clamp_gate, clamp_drive | xschem | leaf cells, each a wired schematic |
 | hall_plate | Verilog-A | eight-resistor plate model (four sides R_S, four arms R_D to a center node, the offset resistor in one side) with its N-well junction capacitance, compiled by OpenVAF |
 | hall_seq | SystemVerilog | 68-cycle phase sequencer, run in the benches through d_cosim and Icarus |
+
+The ports of hall_afe are listed below, and the results of section 2 hold
+with the reference current and the output load that the table gives.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V analog supply and ground |
+| vdd_core | supply | 1.2 V supply of the control inputs and their logic |
+| iref | input | reference, 4 uA drawn out of the pin |
+| pa1 to pa4, pb1 to pb4 | inout | terminals of plates A and B in ring order, the plates being placed outside hall_afe |
+| outp, outn | output | integrator outputs, each loaded with 1 pF to ground. With no load the hold cycle rings at ss_3v0_m40c, and with 2 pF the common-mode loop's phase margin falls below 45 degrees at ff_3v6_85c |
+| rst | input | reset with offset storage |
+| hold | input | hold cycle while rst is low (junctions open, sense pairs clamped to vcm), and the plate-bias trim held while rst is high |
+| ph1 to ph4 | input | spin phase, one-hot |
+| chop | input | chopper state, low for state A |
+| test_sel, test_pol | input | test current on, and its sign (high: that of a positive field). The sequencer alternates test_pol between test frames, starting low |
 
 ## 2. Results
 
@@ -90,9 +106,10 @@ are met on the schematic only.
 
 The offsets are read in the middle of the hold cycle, where the output is
 flat, with the plates spinning forward in chopper state A; signoff/pending
-gives each mismatch sample. The loop bench also gives the loop plateau,
-2.03 at tt, 2.39 at ss and 1.79 at ff against at least 1.5, and
-pm_reset_deg, 84.9, 89.3 and 81.3 degrees. The crossings of the
+gives each mismatch sample. The test_mode figure is half the difference of
+two consecutive test frames over the slope, against 5 mT. The loop bench
+also gives the loop plateau, 2.03 at tt, 2.39 at ss and 1.79 at ff against
+at least 1.5, and pm_reset_deg, 84.9, 89.3 and 81.3 degrees. The crossings of the
 specification's ranges were run outside CI (doc/design_review.rst, section
 8). The amplifier's chopped offset is a new draw of the mismatch samples,
 since the buffered vcm and the reset switches added devices to the
