@@ -577,9 +577,9 @@ and pm_cm_bias 89.5 to 91.7 degrees, and mirror_ratio 1.46 to 2.62 %.
      - Fix
      - Covering test or run
      - Result
-   * - The README had no port table, so the output load, the iref current
-       and the test-mode sign were stated nowhere.
+   * - No port table: the output load, iref current and test-mode sign
+       were stated nowhere.
      - minor
-     - Port table in section 1, test_mode defined in section 2.
-     - none, documents only
+     - README port table, and test_mode defined in section 2.
+     - copies of the loop bench without load and with 2 pF, outside CI
      - stated

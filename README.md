@@ -52,10 +52,10 @@ with the reference current and the output load that the table gives.
 | vdd, vss | supply | 3.0 to 3.6 V analog supply and ground |
 | vdd_core | supply | 1.2 V supply of the control inputs and their logic |
 | iref | input | reference, 4 uA drawn out of the pin |
-| pa1 to pa4, pb1 to pb4 | inout | terminals of plates A and B in ring order, the plates being placed outside hall_afe |
+| pa1 to pa4, pb1 to pb4 | inout | terminals of plates A and B in ring order (the plates sit outside hall_afe) |
 | outp, outn | output | integrator outputs, each loaded with 1 pF to ground. With no load the hold cycle rings at ss_3v0_m40c, and with 2 pF the common-mode loop's phase margin falls below 45 degrees at ff_3v6_85c |
 | rst | input | reset with offset storage |
-| hold | input | hold cycle while rst is low (junctions open, sense pairs clamped to vcm), and the plate-bias trim held while rst is high |
+| hold | input | hold cycle while rst is low, and the plate-bias trim held while rst is high |
 | ph1 to ph4 | input | spin phase, one-hot |
 | chop | input | chopper state, low for state A |
 | test_sel, test_pol | input | test current on, and its sign (high: that of a positive field). The sequencer alternates test_pol between test frames, starting low |
